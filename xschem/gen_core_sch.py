@@ -21,11 +21,14 @@ def ptat():
         devs.append(mos("plvt", "MC" + side, node, "pcas", "d" + node.lower(), "VDD", 8, 1, CASC))
 
     # subthreshold pair
-    devs.append(mos("nfet", "M4", "A", "A", "VSS", "VSS", 40, 1.5, "one unit, sigma dVGS 0.46 mV"))
-    for i in range(1, 9):
-        devs.append(mos("nfet", "M3_%d" % i, "B", "B", "s3", "VSS", 40, 1.5, "unit %d of 8" % i))
+    # Two units against sixteen, each cell of the 3 x 3 centroid holding two units.
+    for i in range(1, 3):
+        devs.append(mos("nfet", "M4_%d" % i, "A", "A", "VSS", "VSS", 30, 1.5,
+                        "unit %d of 2, sigma dVGS 0.38 mV" % i, nf=2))
     for i in range(1, 17):
-        devs.append(mos("nfet", "MD%d" % i, "VSS", "VSS", "VSS", "VSS", 40, 1.5, "ring dummy"))
+        devs.append(mos("nfet", "M3_%d" % i, "B", "B", "s3", "VSS", 30, 1.5, "unit %d of 16" % i, nf=2))
+    for i in range(1, 17):
+        devs.append(mos("nfet", "MD%d" % i, "VSS", "VSS", "VSS", "VSS", 30, 1.5, "ring dummy", nf=2))
 
     # cascode bias
     devs.append(mos("plvt", "MPC", "nb", "pg_ptat", "VDD", "VDD", 8, 20, UNIT))
