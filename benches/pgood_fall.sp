@@ -5,9 +5,9 @@ Eurvane PGOOD fall during the trim search
 .param vgood=1.62
 .param tgood={tramp*min(1, vgood/vdd)}
 
-* The search runs from about 36 to 60 us after PGOOD. The fall lands on bit 2,
+* The search runs from about 36 to 66 us after PGOOD. The fall lands on bit 2,
 * away from a clock edge, and PGOOD returns after the loop has settled again.
-.param tfall={tgood + 49.7u}
+.param tfall={tgood + 53.7u}
 .param trise={tgood + 80u}
 .csparam tbefore={tgood + 28u}
 .csparam tcal={tgood + 33u}

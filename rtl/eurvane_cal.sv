@@ -5,6 +5,7 @@ module eurvane_cal (
     input  logic       SIGN,
     output logic       CAL,
     output logic       LATCH,
+    output logic       ZERO,
     output logic [5:0] TRIM,
     output logic       CAL_DONE
 );
@@ -19,7 +20,8 @@ module eurvane_cal (
 
   localparam int WaitCycles = 32;
   localparam int HoldCycles = 2;
-  localparam int BitCycles = 4;
+  localparam int BitCycles = 5;
+  localparam int ZeroCycles = 2;
   localparam int ReleaseCycles = 2;
 
   logic [1:0] pgood_sync;
@@ -53,6 +55,7 @@ module eurvane_cal (
       bit_index <= 3'd5;
       CAL       <= 1'b0;
       LATCH     <= 1'b0;
+      ZERO      <= 1'b0;
       CAL_DONE  <= 1'b0;
     end else begin
       count <= step_end ? '0 : count + 5'd1;
@@ -64,8 +67,14 @@ module eurvane_cal (
           CAL  <= 1'b1;
         end
 
-        HOLD: if (step_end) step <= SEARCH;
+        HOLD:
+        if (step_end) begin
+          step <= SEARCH;
+          ZERO <= 1'b1;
+        end
 
+        // Each bit starts with the sense inverter shorted for ZeroCycles, so that its
+        // input leaves the trip point and not a rail, and then has three cycles to move.
         SEARCH:
         if (step_end) begin
           if (bit_index == 3'd0) begin
@@ -73,7 +82,10 @@ module eurvane_cal (
             LATCH <= 1'b1;
           end else begin
             bit_index <= bit_index - 3'd1;
+            ZERO      <= 1'b1;
           end
+        end else if (count == 5'(ZeroCycles - 1)) begin
+          ZERO <= 1'b0;
         end
 
         // LATCH falls one cycle before CAL so that the latches close on the searched code

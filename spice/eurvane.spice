@@ -11,13 +11,13 @@ xcore VDD VSS VREF PGOOD CLK CAL_DONE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 + drive pg_ptat ctat_out pg_ctat g8 xs
 
 * CONTROLLER
-xcal VDD VSS CLK PGOOD sign cal calb latch t5 t4 t3 t2 t1 t0 CAL_DONE
+xcal VDD VSS CLK PGOOD sign cal calb latch zero zerob t5 t4 t3 t2 t1 t0 CAL_DONE
 + TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 eurvane_cal_io
 
 * PTAT GENERATOR
 xstart VDD VSS pg_ptat sense kick eurvane_startup
 xptat VDD VSS pg_ptat pcas a b s3 sense eurvane_ptat
-xamp VDD VSS a b drive pg_ptat pcas cal calb sign trim_p trim_n eurvane_ptat_amp
+xamp VDD VSS a b drive pg_ptat pcas cal calb zero zerob sign trim_p trim_n eurvane_ptat_amp
 xtrim VDD VSS t5 t4 t3 t2 t1 t0 cal latch kick iref trim_p trim_n eurvane_trim
 xres VSS s3 xs eurvane_r13
 

@@ -1,4 +1,4 @@
-.subckt eurvane_cal_io VDD VSS CLK PGOOD SIGN CAL CALB LATCH T5 T4 T3 T2 T1 T0 CAL_DONE
+.subckt eurvane_cal_io VDD VSS CLK PGOOD SIGN CAL CALB LATCH ZERO ZEROB T5 T4 T3 T2 T1 T0 CAL_DONE
 + TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 
 * INPUT RECEIVERS
@@ -14,12 +14,12 @@ ainputs [clk_rx pgood_rx sign_rx] [clk_d pgood_d sign_d] input_bridge
 * CONTROLLER
 * Vector element 0 is the MSB of the Verilog vector (CLK and CAL).
 acontroller [clk_d pgood_d sign_d]
-+ [cal_d latch_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d cal_done_d] controller
++ [cal_d latch_d zero_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d cal_done_d] controller
 .model controller d_cosim simulation="$ROOT/build/cosim/eurvane_cal.so" delay=1e-9
 
 * OUTPUT BRIDGES
-aoutputs [cal_d latch_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d cal_done_d]
-+ [cal_a latch_a trim5_a trim4_a trim3_a trim2_a trim1_a trim0_a cal_done_a] output_bridge
+aoutputs [cal_d latch_d zero_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d cal_done_d]
++ [cal_a latch_a zero_a trim5_a trim4_a trim3_a trim2_a trim1_a trim0_a cal_done_a] output_bridge
 .model output_bridge dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}
 + input_load=1e-15 t_rise=3e-10 t_fall=3e-10
 
@@ -27,6 +27,8 @@ aoutputs [cal_d latch_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d cal_done
 xcal_drv cal_a VSS VSS VDD VDD CAL sky130_fd_sc_hd__buf_2 $ x2 for the amplifier, trim and sense switches
 xcalb_drv cal_a VSS VSS VDD VDD CALB sky130_fd_sc_hd__inv_2 $ x2 to match the CAL load
 xlatch_drv latch_a VSS VSS VDD VDD LATCH sky130_fd_sc_hd__buf_1 $ six latch enables
+xzero_drv zero_a VSS VSS VDD VDD ZERO sky130_fd_sc_hd__buf_1 $ one sense reset gate
+xzerob_drv zero_a VSS VSS VDD VDD ZEROB sky130_fd_sc_hd__inv_1 $ its complement
 xt5_drv trim5_a VSS VSS VDD VDD T5 sky130_fd_sc_hd__buf_1 $ x1 for one latch and one select
 xt4_drv trim4_a VSS VSS VDD VDD T4 sky130_fd_sc_hd__buf_1
 xt3_drv trim3_a VSS VSS VDD VDD T3 sky130_fd_sc_hd__buf_1
@@ -47,6 +49,8 @@ xtrim0_drv trim0_a VSS VSS VDD VDD TRIM0 sky130_fd_sc_hd__buf_1
 Cwcal CAL VSS 30f $ wire load estimate
 Cwcalb CALB VSS 30f $ wire load estimate
 Cwlatch LATCH VSS 20f $ wire load estimate
+Cwzero ZERO VSS 10f $ wire load estimate
+Cwzerob ZEROB VSS 10f $ wire load estimate
 Cwt5 T5 VSS 20f $ wire load estimate
 Cwt4 T4 VSS 20f $ wire load estimate
 Cwt3 T3 VSS 20f $ wire load estimate

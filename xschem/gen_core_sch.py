@@ -104,11 +104,18 @@ def amp():
     devs.append(mos("nfet", "MGN", "SIGN", "out", "VSS", "VSS", 0.55, 8, "weak, trips near pg_ptat"))
     devs.append(mos("nfet", "MGL", "SIGN", "CALB", "VSS", "VSS", 0.42, 0.15, "SIGN low out of cal"))
 
+    # sense reset
+    devs.append(mos("nfet", "MZN", "out", "ZERO", "SIGN", "VSS", 0.42, 0.15,
+                    "shorts the inverter at the start of a bit, least charge on out"))
+    devs.append(mos("pfet", "MZP", "out", "ZEROB", "SIGN", "VDD", 0.42, 0.15,
+                    "complement, passes the mid-rail trip point at ss -40 C"))
+
     devs += [wire("Cw1", "out", "10f"), wire("Cw2", "trim_p", "20f"), wire("Cw3", "trim_n", "20f"),
              wire("Cw4", "cp", "5f"), wire("Cw5", "tail", "5f"), wire("Cw6", "inp", "5f"),
              wire("Cw7", "nbias", "10f"), wire("Cw8", "ncas", "5f")]
     ports = [("VDD", "io"), ("VSS", "io"), ("A", "io"), ("B", "io"), ("drive", "io"),
-             ("pg_ptat", "io"), ("pcas", "io"), ("CAL", "in"), ("CALB", "in"), ("SIGN", "out"),
+             ("pg_ptat", "io"), ("pcas", "io"), ("CAL", "in"), ("CALB", "in"), ("ZERO", "in"),
+             ("ZEROB", "in"), ("SIGN", "out"),
              ("trim_p", "io"), ("trim_n", "io")]
     write_schematic(OUT + "/eurvane_ptat_amp.sch", ports, devs)
 
