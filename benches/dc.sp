@@ -1,4 +1,4 @@
-Eurvane DC: trim search at 27 C, then temperature and supply sweeps on the held code
+Eurvane DC: trim search at the corner temperature, then temperature and supply sweeps on the held code
 .include ../spice/eurvane.spice
 
 .param vdd=1.8 vsupply={vdd} pgood_at=1
@@ -39,9 +39,10 @@ let raw = mean(v(vref)[length(v(vref))-5,length(v(vref))-1])
 echo "raw 27 $&raw" >> dc_points.txt
 
 * search by the controller from the mid-scale operating point
+* A part calibrates at whatever temperature it powers up, so the search runs at the corner's own.
 alterparam pgood_at=2u
 reset
-set temp=27
+set temp = $corner_celsius
 tran 0.1u 100u
 let last = length(v(vref)) - 1
 let half = v(vdd)[last]/2
@@ -49,9 +50,9 @@ let found = 32*(v(trim5)[last] gt half) + 16*(v(trim4)[last] gt half) + 8*(v(tri
 let found = found + 4*(v(trim2)[last] gt half) + 2*(v(trim1)[last] gt half) + (v(trim0)[last] gt half)
 let done_level = v(done)[last]
 let residual = v(xdut.xcore.a)[last] - v(xdut.xcore.b)[last]
-echo "code 27 $&found" >> dc_points.txt
-echo "residual 27 $&residual" >> dc_points.txt
-echo "done_level 27 $&done_level" >> dc_points.txt
+echo "code $corner_celsius $&found" >> dc_points.txt
+echo "residual $corner_celsius $&residual" >> dc_points.txt
+echo "done_level $corner_celsius $&done_level" >> dc_points.txt
 
 * temperature sweep on the held code
 alterparam pgood_at=1

@@ -1,0 +1,27 @@
+Eurvane subthreshold pair: VGS difference of M4 and M3 at the PTAT bias
+.include ../spice/eurvane.spice
+
+.param vdd=1.8 ibias=0.96u
+
+* BENCH
+* The leaf's own mirrors are held off (pg_ptat and pcas at VDD), so that the bench
+* currents alone set the pair's bias, equal into A and B as in the closed loop at 27 C.
+Vsupply vdd 0 dc {vdd}
+Rgate vdd pg_ptat 1k
+Rcas vdd pcas 1k
+Ia vdd a dc {ibias}
+Ib vdd b dc {ibias}
+Rsense sense 0 1meg
+Xpair vdd 0 pg_ptat pcas a b 0 sense eurvane_ptat
+
+.control
+set num_threads=1
+set numdgt=10
+op
+let dvgs_mv = (v(a) - v(b))*1000
+let vgs4 = v(a)
+let mirror_off = @m.xpair.xmpa.msky130_fd_pr__pfet_01v8_lvt[id]
+print vgs4 mirror_off
+print dvgs_mv
+.endc
+.end
