@@ -6,12 +6,12 @@ BUILD := build
 LEAVES := eurvane_startup eurvane_ptat eurvane_ptat_amp eurvane_trim eurvane_ctat eurvane_nl eurvane_r13 eurvane_sum
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all build netlists schematics weights crossings plots cosim test pytest signoff clean
+.PHONY: all build netlists schematics layout layout_plots weights crossings plots cosim test pytest signoff clean
 
 all: build
 	signoff sim signoff/eurvane.toml powerup --corner tt
 
-build: netlists cosim
+build: netlists layout cosim
 
 # SCHEMATICS
 # The leaf sheets are typed out by two scripts; the resistor strings are given in
@@ -30,6 +30,28 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	HOME=$(abspath $(BUILD)/home) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_subckt 1; set undo_type memory' -o $(abspath $(BUILD)/xschem) $(abspath $<)
 	@test -s $@
+
+# LAYOUT
+# Each drawn leaf is a Magic script that writes build/layout/CELL.gds. Magic exits 0
+# on a script error, so the GDS is checked instead.
+DRAWN := eurvane_r13
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(DRAWN:%=$(BUILD)/layout/%.gds)
+
+layout: $(LAYOUTS)
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(BUILD)/layout
+	rm -f $@
+	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/layout/$*.log 2>&1 < /dev/null
+	@test -s $@ || { cat $(BUILD)/layout/$*.log; exit 1; }
+
+# Pictures of the drawn leaves for doc/
+layout_plots: layout
+	for cell in $(DRAWN); do \
+	  PDK_ROOT=$(PDK_ROOT) klayout -zz -rd gds=$(BUILD)/layout/$$cell.gds -rd png=doc/$${cell}_layout.png \
+	    -r scripts/layout_png.py || exit 1; \
+	done
 
 # COSIMULATION (begin)
 COSIM_SOURCES := rtl/eurvane_cal_cosim.sv rtl/eurvane_cal.sv

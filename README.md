@@ -98,5 +98,6 @@ make test   # what CI runs: pytest, then signoff run signoff/eurvane.toml
 | rtl/ | the calibration controller and its d_cosim wrapper |
 | benches/ | ngspice testbenches |
 | scripts/, tests/ | Python measurement code and its pytest tests |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | Magic scripts of the drawn leaves, run by `make layout` into build/layout |
+| signoff/ | the sign-off configuration, the locked limits, the pending list and one configuration of kind analog for each drawn leaf |
 | doc/ | datasheet, design review, design notes |
