@@ -154,8 +154,6 @@ def nl(path):
     sheet.fet("nfet", "M8", 0, -60, 80, 1, "drain8", "g8", "VSS", "VSS",
               "wide for weak inversion, keeps VGS8 low for M9 headroom at ss -40 C")
     sheet.cap("C3", 300, -60, 50, 50, "drain8", "VSS", "C3 5 pF, dominant pole")
-    sheet.wire_load("Cw1", 500, -60, "20f", "drain8", "VSS")
-    sheet.wire_load("Cw2", 600, -60, "50f", "xs", "VSS")
 
     sheet.text(800, -420, "FOLLOWER AND DIODE")
     sheet.fet("nfet_lvt", "M9", 800, -60, 10, 1, "pg_nl", "drain8", "xs", "VSS", "lvt follower, drain only 0.1 V above xs at ss -40 C")
