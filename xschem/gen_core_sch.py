@@ -28,7 +28,8 @@ def ptat():
     for i in range(1, 17):
         devs.append(mos("nfet", "M3_%d" % i, "B", "B", "s3", "VSS", 30, 1.5, "unit %d of 16" % i, nf=2))
     for i in range(1, 17):
-        devs.append(mos("nfet", "MD%d" % i, "VSS", "VSS", "VSS", "VSS", 30, 1.5, "ring dummy", nf=2))
+        devs.append(mos("nfet", "MD%d" % i, "VSS", "VSS", "VSS", "VSS", 60, 1.5,
+                        "ring dummy, drawn as one whole centroid cell of two units", nf=4))
 
     # cascode bias
     devs.append(mos("plvt", "MPC", "nb", "pg_ptat", "VDD", "VDD", 8, 20, UNIT))
@@ -44,8 +45,6 @@ def ptat():
     # dominant pole
     devs.append(mim("C1", "pg_ptat", "VDD", P["c1_w"], P["c1_l"], "dominant pole, PM over 50 deg"))
 
-    devs += [wire("Cw1", "pg_ptat", "30f"), wire("Cw2", "pcas", "20f"), wire("Cw3", "A", "10f"),
-             wire("Cw4", "B", "10f"), wire("Cw5", "sense", "10f"), wire("Cw6", "nb", "3f")]
     ports = [("VDD", "io"), ("VSS", "io"), ("pg_ptat", "io"), ("pcas", "io"), ("A", "io"),
              ("B", "io"), ("s3", "io"), ("sense", "io")]
     write_schematic(OUT + "/eurvane_ptat.sch", ports, devs)
