@@ -38,7 +38,7 @@ through a 6-bit current trim at every power-up.
 
 The table is `spec/table.md` of the CI run (`bash .ci/run` in a clean clone of commit 356d732,
 with an empty HOME, on 8 cores), whose verdict was `SIGNOFF OPEN`. Every figure
-is simulated on the schematics; no block is drawn yet. The last six locked rows have no
+is simulated on the schematics, since no block was drawn at that commit. The last six locked rows have no
 testbench yet (the Verilog-A model, the controller's bench around it, its reset test and
 its flow), and they stand in `signoff/pending` with the other open items. Rows marked
 stretch gate nothing.
