@@ -38,7 +38,7 @@ through a 6-bit current trim at every power-up.
 
 The table is `spec/table.md` of the CI run (`bash .ci/run` in a clean clone of commit 356d732,
 with an empty HOME, on 8 cores), whose verdict was `SIGNOFF OPEN`. Every figure
-is simulated on the schematics; no block is drawn yet. The last six locked rows have no
+is simulated on the schematics, since no block was drawn at that commit. The last six locked rows have no
 testbench yet (the Verilog-A model, the controller's bench around it, its reset test and
 its flow), and they stand in `signoff/pending` with the other open items. Rows marked
 stretch gate nothing.
@@ -98,5 +98,6 @@ make test   # what CI runs: pytest, then signoff run signoff/eurvane.toml
 | rtl/ | the calibration controller and its d_cosim wrapper |
 | benches/ | ngspice testbenches |
 | scripts/, tests/ | Python measurement code and its pytest tests |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | Magic scripts of the drawn leaves, run by `make layout` into build/layout |
+| signoff/ | the sign-off configuration, the locked limits, the pending list and one configuration of kind analog for each drawn leaf |
 | doc/ | datasheet, design review, design notes |
