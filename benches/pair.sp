@@ -20,7 +20,8 @@ set numdgt=10
 op
 let dvgs_mv = (v(a) - v(b))*1000
 let vgs4 = v(a)
-let mirror_off = @m.xpair.xmpa.msky130_fd_pr__pfet_01v8_lvt[id]
+* supply current beyond the bench's own, zero when the mirrors are off
+let mirror_off = -i(vsupply) - @ia[dc] - @ib[dc]
 print vgs4 mirror_off
 print dvgs_mv
 .endc
