@@ -104,8 +104,11 @@ test: build pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The drawn leaves are judged on their own configurations first, since their faults
+# and LVS gate what the extracted core's rows rest on.
 signoff:
 	@echo "Pending items (signoff/pending):"; cat signoff/pending
+	for leaf in $(DRAWN); do signoff run signoff/$$leaf.toml || exit 1; done
 	signoff run signoff/eurvane.toml
 
 clean:
