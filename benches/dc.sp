@@ -43,7 +43,7 @@ echo "raw 27 $&raw" >> dc_points.txt
 alterparam pgood_at=2u
 reset
 set temp = $corner_celsius
-tran 0.1u 100u
+tran 0.1u 80u
 let last = length(v(vref)) - 1
 let half = v(vdd)[last]/2
 let found = 32*(v(trim5)[last] gt half) + 16*(v(trim4)[last] gt half) + 8*(v(trim3)[last] gt half)

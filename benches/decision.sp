@@ -63,7 +63,7 @@ alterparam pgood_at = 2u
 reset
 set temp = $corner_celsius
 alter @m.xdut.xcore.xamp.xmin.msky130_fd_pr__pfet_01v8_lvt[delvto] = $kit_delvto + $input_shift
-tran 0.1u 100u
+tran 0.1u 80u
 let last = length(time) - 1
 let half = v(vdd)[last]/2
 let found = 32*(v(trim5)[last] gt half) + 16*(v(trim4)[last] gt half) + 8*(v(trim3)[last] gt half)
