@@ -1,7 +1,7 @@
 # Design notes
 
-Each entry is a design failure met while building the first circuit, with its cause and
-the fix. Figures name the deck or the `signoff sim` run that made them; scratch decks
+Each entry is a design failure met while building the circuit, with its cause and
+the fix. The first sections are from the first circuit, the later ones from its revision. Figures name the deck or the `signoff sim` run that made them; scratch decks
 that are not in the repository are named as such.
 
 ## PTAT generator
@@ -174,3 +174,47 @@ eight runs at a time on 8 cores), from the run folder's netlist to its last log 
 
 The whole CI run took 21.6 minutes (149 CPU minutes), of which signoff's spec check was
 1261 s; the 30 mismatch samples of the dc testbench are the largest part.
+
+## Search decision
+
+- The first controller gave each bit four clock cycles. Half an LSB drives the amplifier
+  output (about 60 fF) at about 0.15 V/us, and after a decision that left it at a rail
+  it needs about 6 us to reach the sense inverter's trip point, so a bit could be kept
+  on the wrong side. With the decision testbench (input centred at code 37, half an LSB
+  from both boundaries) the four-cycle controller found code 38 at tt, on a scratch copy
+  of the project with the old controller (`benches/decision.sp`).
+- Fix: the controller asserts ZERO for the first two cycles of each bit, which shorts
+  the sense inverter's input to its output through MZN and MZP in the amplifier, so OUT
+  starts every bit at the trip point. A bit now takes five cycles and CAL_DONE rises
+  about 68 us after PGOOD. The decision testbench gives code 37 at tt, with the centring
+  shift leaving 0.006 LSB (`signoff sim signoff/eurvane.toml decision --corner tt --samples 0`).
+- The dc testbench searched at 27 C at every corner, which hid the amplifier's
+  systematic offset at 125 C. It now reads the corner's temperature before the search
+  and sets it again after every `reset`, since `reset` reloads the deck's own.
+
+## Subthreshold pair
+
+- The first pair (one M4 unit against eight M3 units) had a sigma of VGS difference of
+  0.46 mV by the model's constants, and a 30-sample estimate scatters by about 13%. M4 is
+  now two units and M3 sixteen, each nfet_01v8 W=30 L=1.5 nf=2. The pair testbench gives
+  0.370 mV on the schematic and 0.303 mV on the extracted leaf over 30 samples at tt
+  (`signoff sim signoff/eurvane.toml pair --corner tt`). The extracted figure is lower
+  because the drawn centroid splits each unit into several extracted devices, each with
+  its own mismatch draw.
+- The pair testbench first read the mirrors' leakage as the drain current of a named
+  mirror device. Extraction renumbers devices, so on the drawn leaf the name did not
+  exist and the run failed. It now reads the leakage from the supply current less the
+  testbench's two bias currents (13 pA at tt).
+
+## Drawn leaves
+
+- eurvane_r13, eurvane_nl and eurvane_ptat are drawn by Magic scripts in `layout/`, each
+  with its own analog configuration (0 DRC errors and an LVS match in each). Their
+  estimated wire loads were removed from the sheets.
+- The nonlinear diode M8 is drawn as eight W=10 fingers, and the centroid cells of the
+  pair as four-finger W=15 devices, which LVS matches against the sheet's units.
+- The PTAT leaf's dummies were first one wide device. They are now sixteen W=60 nf=4
+  devices, one in each cell of the dummy ring.
+- signoff's LVS merges series resistors, so it compares the total length of R1 and of R3.
+  The planted layout fault `tests/faults/eurvane_r13_layout_short.patch` shorts the first
+  R1 unit with a met3 strap, which LVS catches (`signoff run signoff/eurvane_r13.toml`).
