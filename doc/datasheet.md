@@ -47,6 +47,14 @@ offset, and near code 111111 the loop settles at a low-current state. At -40 C t
 starts at code 56. The mismatch run searched codes from 22 to 45, so the margin is about
 two standard deviations of the searched code, and this stays an open item.
 
+## Power-good
+
+Before calibration VREF spreads by about 5.6% (3 sigma, from the 1.86% sigma/mean of the raw
+VREF in the Performance table). A
+brown-out comparator referred to the untrimmed VREF can therefore hold PGOOD low near
+1.62 V, and calibration would never start. PGOOD must come from a detector whose
+threshold holds with the untrimmed VREF, or from a supply monitor of its own.
+
 ## Calibration timing
 
 | Step | Clock cycles | Action |
@@ -54,10 +62,12 @@ two standard deviations of the searched code, and this stays an open item.
 | sync | 2 | PGOOD passes two flip-flops |
 | wait | 32 | core and supply settle |
 | hold | 2 | CAL high: amplifier inputs tied to A, output released from pg_ptat, sense inverter on, DAC fed from TRIM |
-| search | 6 x 4 | trial bit set, SIGN read at the fourth edge, bit kept when SIGN is high, MSB first |
+| search | 6 x 5 | trial bit set with ZERO high for two cycles, SIGN read at the fifth edge, bit kept when SIGN is high, MSB first |
 | release | 2 | LATCH pulsed with CAL still high, then CAL low and CAL_DONE high |
 
-CAL_DONE rises 62 us after PGOOD. A PGOOD fall at any step drops CAL at once, so the DAC
+While ZERO is high the sense inverter's input is shorted to its output, so each bit
+starts with the amplifier output at the trip point and has three cycles to move on half
+an LSB. CAL_DONE rises 68 us after PGOOD. A PGOOD fall at any step drops CAL at once, so the DAC
 returns to the latched code and a trial code is never kept.
 
 ## Performance
