@@ -4,7 +4,9 @@ Design review
 The plan was read before any circuit work by reviewers who had only the
 specification and the plan. Each finding below was worked as a concrete case,
 and the plan was fixed before the schematics were drawn. A second reading of the
-plan added cases 13 to 15; they are checked against the first circuit.
+plan added cases 13 to 15; they are checked against the first circuit. A second review
+was held after the first circuit landed, on its netlists, benches and waveforms, and
+added cases 16 to 26; the revised circuit answers them.
 
 Severity is serious, moderate or minor. "Covered by" names the bench, row or run
 that shows the fix; a row name refers to ``signoff/eurvane.toml``.
@@ -130,3 +132,58 @@ that shows the fix; a row name refers to ``signoff/eurvane.toml``.
        at 27 C from 0.980 to 1.022 V. The same runs found a hot droop at fs
        (a load cascode of the PTAT amplifier in triode), which is open.
      - ``make crossings``; pending list
+   * - 16
+     - The CTAT loop has a second state (R2 driver and K1 copy at 19 nA, VREF far low). ``.noise`` at tt fell into it through ngspice's transient fallback, so its 4.9 mVrms came from the wrong state, and no start-up covered it.
+     - serious
+     - One state per loop, or a start-up that leaves the others. Benches that compute their own operating point print it and fail when it is not the circuit's state.
+     - loop_start bench, rows ctat_start and nl_start at every corner; stability and noise benches check their operating point
+   * - 17
+     - Calibrated at 27 C, 3 of 30 mismatch samples exceeded 50 ppm/C. The trim step at the input fell from 0.60 to 0.41 mV over the range and the amplifier offset was 2.7 mV sigma, so the trim drifted by up to 1.1 mV.
+     - serious
+     - Amplifier 3 sigma offset within 3.5 mV with the input pair dominant, DAC unit the same device as its reference with a current that follows gm, step within 3% over temperature.
+     - rows tc_samples (30 samples), amp_offset, trim_step_temperature
+   * - 18
+     - The code depends on the power-up temperature: at ff and 125 C the search found code 28 and the held code gave 55.9 ppm/C. The dc bench searched at 27 C at every corner.
+     - serious
+     - The dc bench searches at the corner's own temperature; systematic offset within 0.2 mV over the range.
+     - dc bench, rows tc, vref27 and psrr at every corner; row systematic_offset
+   * - 19
+     - At high codes the closed loop fell into a low-current state (code 63 at 27 C, from 56 at -40 C), and code 0 reached only -15.1 mV.
+     - serious
+     - Unit current that follows gm, and the end codes run from the low-current state.
+     - row trim_range at every corner
+   * - 20
+     - At fs, 1.62 V, 125 C the amplifier's diode-side load cascode entered triode and VREF fell 20 mV above 70 C.
+     - serious
+     - Fifth locked corner fs_hot; the amplifier's loads given headroom.
+     - every row at fs_hot
+   * - 21
+     - Half an LSB drives the sense node at about 0.15 V/us, and a bit of 4 us was too short to reach the trip point from a rail, so one bit was misread.
+     - serious
+     - The sense inverter's input is shorted to its output for two cycles at the start of each bit (ZERO), five cycles a bit, 68 us in all.
+     - decision bench, rows decision and decision_centre at every corner; residual on 30 samples
+   * - 22
+     - The step may fall 5% at 125 C, where the hot corners now calibrate, and 64 codes would cover only 15.2 mV.
+     - moderate
+     - The range is a row of its own at every corner.
+     - row trim_range
+   * - 23
+     - sigma of the pair's VGS difference was 0.46 mV by the model's constants against 0.5 mV, with a 13% scatter of a 30-sample estimate.
+     - moderate
+     - M4 two units against sixteen of M3, common-centroid.
+     - pair bench, row pair_sigma (30 samples)
+   * - 24
+     - The CPU budget did not close with samples at every corner, five corners, the extracted core and the new benches.
+     - moderate
+     - Samples at tt only, shorter search runs, a budget line for each part.
+     - run times in the design notes
+   * - 25
+     - Before calibration VREF spreads about 5.6% (3 sigma), so a brown-out comparator referred to it can hold PGOOD low near 1.62 V.
+     - moderate
+     - Application note on where PGOOD must come from.
+     - datasheet, section Power-good
+   * - 26
+     - The kick clears dlrtp latches, which have only Q and RESET_B, so a clear would give code 000000.
+     - checked, not a fault
+     - The MSB is stored inverted, so a clear gives 100000.
+     - powerup waveforms, read in the second review: VREF before release is 0.95 and 1.05 V with the opposite input shifts
