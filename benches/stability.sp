@@ -36,12 +36,26 @@ Inl 0 nl_y dc 0 ac 0
 set num_threads=1
 set numdgt=10
 
+* OPERATING POINT
+* Every ac run finds its own operating point, by ngspice's transient fallback
+* where stepping fails, so it is read back from the devices after each run (the
+* node vectors then hold the ac solution). The windows hold the loops' one state
+* at every corner with margin and exclude the CTAT drivers-off state.
+set op_vref = "(@vsupply[dc] - @m.xdut.xcore.xsum.xm1.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xcore.xsum.xm4.msky130_fd_pr__pfet_01v8_lvt[vds])"
+set op_ptat = "(@m.xdut.xcore.xctat.xm1.msky130_fd_pr__pfet_01v8_lvt[id] * 1e6)"
+set op_ctat = "((@m.xdut.xcore.xctat.xm18.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xctat.xm22.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6)"
+set op_nl = "(@m.xdut.xcore.xsum.xm2.msky130_fd_pr__pfet_01v8_lvt[id] * 1e6)"
+set op_balance = "(@m.xdut.xcore.xctat.xm8.msky130_fd_pr__nfet_01v8_lvt[id] / @m.xdut.xcore.xctat.xm9.msky130_fd_pr__nfet_01v8_lvt[id])"
+set op_check = "(($op_vref lt 0.9) + ($op_vref gt 1.1) + ($op_ptat lt 0.4) + ($op_ptat gt 2) + ($op_ctat lt 0.6) + ($op_ctat gt 3) + ($op_nl lt 0.2) + ($op_nl gt 1.2) + (abs($op_balance - 1) gt 0.2))"
+
 * PTAT LOOP
 alter @vptat[acmag] = 1
 ac dec 20 1 100meg
+let op_miss = $op_check
 alter @vptat[acmag] = 0
 alter @iptat[acmag] = 1
 ac dec 20 1 100meg
+let op_miss = $op_check
 alter @iptat[acmag] = 0
 let tv = -ac1.v(ptat_x) / ac1.v(ptat_y)
 let through = i(vptat)
@@ -52,14 +66,15 @@ let phase_deg = cph(loop_gain)*180/pi
 meas ac unity_ptat when gain_db=0 fall=1
 meas ac phase_ptat find phase_deg at=unity_ptat
 let pm_ptat_deg = 180 + phase_ptat - 360*floor((phase_deg[0] + 180)/360)
-print pm_ptat_deg
 
 * CTAT LOOP
 alter @vctat[acmag] = 1
 ac dec 20 1 100meg
+let op_miss = $op_check
 alter @vctat[acmag] = 0
 alter @ictat[acmag] = 1
 ac dec 20 1 100meg
+let op_miss = $op_check
 alter @ictat[acmag] = 0
 let tv = -ac3.v(ctat_x) / ac3.v(ctat_y)
 let through = i(vctat)
@@ -70,14 +85,15 @@ let phase_deg = cph(loop_gain)*180/pi
 meas ac unity_ctat when gain_db=0 fall=1
 meas ac phase_ctat find phase_deg at=unity_ctat
 let pm_ctat_deg = 180 + phase_ctat - 360*floor((phase_deg[0] + 180)/360)
-print pm_ctat_deg
 
 * NL LOOP
 alter @vnl[acmag] = 1
 ac dec 20 1 100meg
+let op_miss = $op_check
 alter @vnl[acmag] = 0
 alter @inl[acmag] = 1
 ac dec 20 1 100meg
+let op_miss = $op_check
 alter @inl[acmag] = 0
 let tv = -ac5.v(nl_x) / ac5.v(nl_y)
 let through = i(vnl)
@@ -88,7 +104,24 @@ let phase_deg = cph(loop_gain)*180/pi
 meas ac unity_nl when gain_db=0 fall=1
 meas ac phase_nl find phase_deg at=unity_nl
 let pm_nl_deg = 180 + phase_nl - 360*floor((phase_deg[0] + 180)/360)
-print pm_nl_deg
 
+* OPERATING POINT CHECK
+let op_vref_v = $op_vref
+let op_ptat_ua = $op_ptat
+let op_ctat_ua = $op_ctat
+let op_nl_ua = $op_nl
+let op_ctat_balance = $op_balance
+let pm_ptat_deg = ac2.pm_ptat_deg
+let pm_ctat_deg = ac4.pm_ctat_deg
+let pm_nl_deg = ac6.pm_nl_deg
+let op_misses = ac1.op_miss + ac2.op_miss + ac3.op_miss + ac4.op_miss + ac5.op_miss + ac6.op_miss
+print op_vref_v op_ptat_ua op_ctat_ua op_nl_ua op_ctat_balance op_misses
+if op_misses gt 0
+  echo "an ac run used an operating point outside the loops' one state"
+  let pm_ptat_deg = -1
+  let pm_ctat_deg = -1
+  let pm_nl_deg = -1
+end
+print pm_ptat_deg pm_ctat_deg pm_nl_deg
 .endc
 .end

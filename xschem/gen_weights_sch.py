@@ -133,10 +133,20 @@ def ctat(path, r2_units):
     sheet.fet("pfet_lvt", "M19", 2600, -160, 8, 1, "r2top", "pcas", "drives", "VDD", "unit cascode")
     sheet.fet("pfet_lvt", "M22", 2900, -300, 8, 20, "drives", "pg_ctat", "VDD", "VDD", "second unit, so each K1 copy carries half the R2 current")
     sheet.fet("pfet_lvt", "M23", 2900, -160, 8, 1, "r2top", "pcas", "drives", "VDD", "unit cascode")
+    sheet.text(3300, -420, "START-UP")
+    sheet.text(3300, -395, "With the drivers off the amplifier slews C2 on 0.5 uA, 9 to 35 us. M26 pulls ctat_out down")
+    sheet.text(3300, -370, "until R2 carries about two thirds of its current, then M25 holds kick low and M26 off.")
+    sheet.fet("pfet_lvt", "M24", 3300, -300, 1, 20, "kick", "pg_ptat", "VDD", "VDD",
+              "1/8 PTAT unit, 0.10 to 0.21 uA pull-up")
+    sheet.fet("nfet_lvt", "M25", 3300, -160, 4, 1, "kick", "r2top", "VSS", "VSS",
+              "releases at r2top 0.41 to 0.56 V, under VEB at every corner")
+    sheet.fet("nfet", "M26", 3600, -160, 0.42, 8, "ctat_out", "kick", "VSS", "VSS",
+              "long, 3.4 to 7.4 uA, so that the drivers follow without overshoot")
     sheet.wire_load("Cw1", 2900, -300, "20f", "ctat_out", "VSS")
     sheet.wire_load("Cw2", 3000, -300, "50f", "r2top", "VSS")
     sheet.wire_load("Cw3", 3100, -300, "10f", "emitter", "VSS")
     sheet.wire_load("Cw4", 3200, -300, "10f", "mirror", "VSS")
+    sheet.wire_load("Cw5", 3600, -300, "5f", "kick", "VSS")
 
     sheet.text(0, 300, f"R2 ({r2_units:g} UNITS)")
     sheet.string("R2_", 0, 400, "r2top", "VSS", r2_units, "VSS", "r2n", "unit W=1 L=20, same unit as R1 R3 R4")
