@@ -144,16 +144,21 @@ Attempt 5 is the design (`signoff sim signoff/eurvane.toml dc --corner C --sampl
 
 ## Noise
 
-- The .noise estimate at tt is 5.3 mVrms from 0.1 to 10 Hz. The largest contributions at
-  1 Hz are the flicker noise of the CTAT amplifier's NMOS mirror (M16, M17) and tail (M7),
-  of M4 and of the PTAT amplifier's sinks, each about 0.5 to 1 mV per root hertz at VREF.
-  A lone nfet_01v8 4/8 in a scratch deck has about 3 uV per root hertz at its gate at
-  1 Hz, so the gain from those devices to VREF in the .noise run is far larger than the
-  circuit's DC weights suggest. This was not explained yet.
-- The noise testbench's operating point converges only by ngspice's transient fallback
-  (signoff notes it). An AC run of the same deck at that point gives a supply gain of
-  2.41e-3 at 1 Hz, which matches the 51.9 dB of the dc testbench's sweep at tt, so the
-  linearisation looks consistent; the estimate is still listed as open.
+- The first .noise estimate at tt was 5.3 mVrms from 0.1 to 10 Hz, with its largest
+  contributions from the CTAT amplifier. Its operating point came from ngspice's
+  transient fallback after gmin and source stepping failed, and that fallback runs for
+  only 10 us. At its end the CTAT loop was still recovering from drivers off: 20 nA a
+  driver unit, 477 nA out of ctat_out against 16.6 nA in, VREF at 0.66 V. C2 (10 pF) was
+  still being slewed by the amplifier's 0.5 uA, so the loop was moving, not resting. The
+  same fallback run for 100 us lands in the normal state (scratch copy of the noise
+  testbench).
+- Fix: the noise testbench runs the fallback for 50 us (`optran`), and both the noise and
+  the stability testbenches read back the operating point they used from device
+  currents after the analysis. VREF, the PTAT unit, the R2 drivers, the nonlinear
+  current and the M8/M9 balance must lie in fixed windows that the one state meets at
+  every corner with margin, or the figures are set to fail (rows noise_op and
+  stability_op). On a copy with the 10 us fallback and no start-up, noise_op failed with
+  three windows missed.
 
 ## Run times
 
@@ -174,6 +179,29 @@ eight runs at a time on 8 cores), from the run folder's netlist to its last log 
 
 The whole CI run took 21.6 minutes (149 CPU minutes), of which signoff's spec check was
 1261 s; the 30 mismatch samples of the dc testbench are the largest part.
+
+## One state per loop
+
+- Swept with each loop broken at all five corners, the CTAT loop (pg_ctat swept with the
+  other loops in their normal state) and the nonlinear loop (g8 swept) each cross once,
+  so neither has a second DC state. The CTAT loop's "second state" was a slow recovery:
+  from drivers off it leaves only as fast as the amplifier's 0.5 uA slews C2, 19.2 us at
+  tt and more than 30 us at ss_cold (loop_start testbench on a copy without the fix).
+- Fix: a start-up inside eurvane_ctat. M24 (pfet_01v8_lvt 1/20 on pg_ptat) pulls a kick
+  node up, M25 (nfet_01v8_lvt 4/1, gate on r2top) holds it low once R2 carries current,
+  and M26 (nfet_01v8 0.42/8, gate on kick) pulls ctat_out down with 3.4 to 7.4 uA. In the
+  normal state kick sits below 2 mV and M26 leaks at most 3.4 pA. The loop_start
+  testbench now gives a settle time of 2.4 to 3.4 us at the five corners against 9.2 to
+  over 30 us without the start-up.
+- A strong 1/4 M26 with a 2/1 standard-threshold sense let go too late, and pg_ctat
+  overshot by 0.3 V (9.4 us to settle). A long, current-limited M26 and a low-threshold
+  sense fixed it. With M26 at 0.42/20 the operating point did not converge at ss_hot by
+  any method; 0.42/8 converges at all five corners.
+- The nonlinear loop's 1 uA bias charges C3 and it recovers in 3 to 10 us from M9 off
+  without help, so it has no start-up. Row nl_start checks that it ends within 1%.
+- The planted fault `tests/faults/ctat_startup_slip.patch` puts M25's gate on the emitter
+  instead of r2top. Row ctat_start then reads 9.2 to 30 us at the five corners against
+  its 5 us limit.
 
 ## Search decision
 
