@@ -81,10 +81,10 @@ weights: build
 
 CROSSINGS := sf_res_low sf_res_high fs_res_low fs_res_high ss_cold_res_low ff_hot_low_supply
 
+# Three crossings run at a time, one ngspice thread each; xargs fails if any run does.
 crossings: build
-	for corner in $(CROSSINGS); do \
-	  signoff sim crossings/eurvane_crossings.toml dc --corner $$corner --samples 0 --out build/crossings/$$corner || exit 1; \
-	done
+	printf '%s\n' $(CROSSINGS) | xargs -P 3 -I{} \
+	  signoff sim crossings/eurvane_crossings.toml dc --corner {} --samples 0 --out build/crossings/{}
 
 # DATASHEET PLOTS
 # From the single-corner runs of the dc and powerup testbenches; needs matplotlib.
