@@ -21,23 +21,24 @@ Bsense tsense 0 v=temper
 set num_threads=1
 set numdgt=10
 
-* corner temperature and the kit's own shift of the input device
+* corner temperature
 tran 0.1u 1u
 let corner_temp = tsense[0]
 set corner_celsius = $&corner_temp
-let kit_shift = @m.xdut.xcore.xamp.xmin.msky130_fd_pr__pfet_01v8_lvt[delvto]
-set kit_delvto = $&kit_shift
 
 * INPUT SHIFT THAT CENTRES CODE 37
 * Code 37 (100101) ends on a kept bit after a cleared one, and both carry only half
-* an LSB of margin once the input error at 37 is zero. reset drops every alter, so
-* the shift is applied again after each reset.
+* an LSB of margin once the input error at 37 is zero. reset drops every alter and
+* restores the kit's own delvto, so the shift is added to it again after each reset.
 set target = 37
 foreach trial 0 1m
   alterparam code = $target
   reset
   set temp = $corner_celsius
-  alter @m.xdut.xcore.xamp.xmin.msky130_fd_pr__pfet_01v8_lvt[delvto] = $kit_delvto + $trial
+  foreach unit 1 2 3 4
+    let kit_shift = @m.xdut.xcore.xamp.xmin$unit.msky130_fd_pr__pfet_01v8_lvt[delvto]
+    alter @m.xdut.xcore.xamp.xmin$unit.msky130_fd_pr__pfet_01v8_lvt[delvto] = kit_shift + $trial
+  end
   tran 0.1u 2u
   let error_now = v(xdut.xcore.a)[length(time) - 1] - v(xdut.xcore.b)[length(time) - 1]
   set error_$trial = $&error_now
@@ -51,7 +52,10 @@ foreach step 36 37 38
   alterparam code = $step
   reset
   set temp = $corner_celsius
-  alter @m.xdut.xcore.xamp.xmin.msky130_fd_pr__pfet_01v8_lvt[delvto] = $kit_delvto + $input_shift
+  foreach unit 1 2 3 4
+    let kit_shift = @m.xdut.xcore.xamp.xmin$unit.msky130_fd_pr__pfet_01v8_lvt[delvto]
+    alter @m.xdut.xcore.xamp.xmin$unit.msky130_fd_pr__pfet_01v8_lvt[delvto] = kit_shift + $input_shift
+  end
   tran 0.1u 2u
   let error_now = v(xdut.xcore.a)[length(time) - 1] - v(xdut.xcore.b)[length(time) - 1]
   set centred_$step = $&error_now
@@ -62,7 +66,10 @@ alterparam code = 32
 alterparam pgood_at = 2u
 reset
 set temp = $corner_celsius
-alter @m.xdut.xcore.xamp.xmin.msky130_fd_pr__pfet_01v8_lvt[delvto] = $kit_delvto + $input_shift
+foreach unit 1 2 3 4
+  let kit_shift = @m.xdut.xcore.xamp.xmin$unit.msky130_fd_pr__pfet_01v8_lvt[delvto]
+  alter @m.xdut.xcore.xamp.xmin$unit.msky130_fd_pr__pfet_01v8_lvt[delvto] = kit_shift + $input_shift
+end
 tran 0.1u 100u
 let last = length(time) - 1
 let half = v(vdd)[last]/2

@@ -18,7 +18,7 @@ xcal VDD VSS CLK PGOOD sign cal calb latch zero zerob t5 t4 t3 t2 t1 t0 CAL_DONE
 xstart VDD VSS pg_ptat sense kick eurvane_startup
 xptat VDD VSS pg_ptat pcas a b s3 sense eurvane_ptat
 xamp VDD VSS a b drive pg_ptat pcas cal calb zero zerob sign trim_p trim_n eurvane_ptat_amp
-xtrim VDD VSS t5 t4 t3 t2 t1 t0 cal latch kick iref trim_p trim_n eurvane_trim
+xtrim VDD VSS t5 t4 t3 t2 t1 t0 cal latch kick iref trim_p trim_n pg_ptat pcas eurvane_trim
 xres VSS s3 xs eurvane_r13
 
 * CTAT AND NONLINEAR GENERATORS

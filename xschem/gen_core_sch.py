@@ -3,8 +3,9 @@ import sys
 from schgen import mos, mim, wire, cell, write_schematic
 
 OUT = sys.argv[1]
-P = dict(c1_w=30, c1_l=30, sink_w=2, sink_l=4, ncas_w=0.55, ncas_l=8,
-         dac_w=0.55, dac_l=20, ref_w=15, ref_l=1, pd_l=3, load_w=16, load_l=2, lc_l=2, fold_w=8, fold_l=4)
+P = dict(c1_w=30, c1_l=30, sink_w=2, sink_l=20, ncas_w=0.55, ncas_l=8, pair_w=30, pair_l=4,
+         dac_w=0.55, dac_l=20, div_w=2, div_l=4, pd_l=3, load_w=8, load_l=8, lc_w=8, lc_l=1,
+         lb_w=1, lb_l=8, fold_w=8, fold_l=4, ref_units=20, div_units=19, fixed_units=4, limit_units=8)
 for arg in sys.argv[2:]:
     key, value = arg.split("=")
     P[key] = float(value)
@@ -58,39 +59,58 @@ def amp():
         devs.append(mos("plvt", "MCT%d" % i, "tail", "pcas", "tsrc", "VDD", 8, 1, CASC))
 
     # input pair
-    devs.append(mos("plvt", "MIP", "trim_p", "inp", "tail", "tail", 100, 2,
-                    "weak inversion, gm flat with PTAT tail", nf=10))
-    devs.append(mos("plvt", "MIN", "trim_n", "A", "tail", "tail", 100, 2,
-                    "matches MIP", nf=10))
+    # Four units a side, interleaved, for 0.70 mV sigma of the pair; long enough that
+    # the pair keeps 0.14 V of VSG at fs 125 C.
+    for i in range(1, 5):
+        devs.append(mos("plvt", "MIP%d" % i, "trim_p", "inp", "tail", "tail", P["pair_w"], P["pair_l"],
+                        "pair unit %d of 4, weak inversion, 480 um2 a side" % i, nf=3))
+        devs.append(mos("plvt", "MIN%d" % i, "trim_n", "A", "tail", "tail", P["pair_w"], P["pair_l"],
+                        "matches MIP%d" % i, nf=3))
 
     # input select
     devs.append(mos("nfet", "MSB", "B", "CALB", "inp", "VSS", 1, 0.15, "run: inp on B"))
     devs.append(mos("nfet", "MSA", "A", "CAL", "inp", "VSS", 1, 0.15, "cal: inp on A"))
 
     # folding sinks
+    # Half-unit sinks at low gm/ID, five a side: 2.4 uA against 1.9 uA of the pair, so the
+    # folded branches carry little current and the sinks refer little offset to the input.
     for side in ("p", "n"):
-        for i in range(1, 5):
+        for i in range(1, 6):
             devs.append(mos("nfet", "MS%s%d" % (side, i), "trim_" + side, "nbias", "VSS", "VSS",
-                            P["sink_w"], P["sink_l"], "sink unit, 4 for tail plus DAC"))
+                            P["sink_w"], P["sink_l"], "sink, 0.47 uA, gm/ID 9, 200 um2 a side"))
 
     # sink and cascode bias
     devs.append(mos("plvt", "MPB", "pb", "pg_ptat", "VDD", "VDD", 8, 20, UNIT))
     devs.append(mos("plvt", "MCB", "nbias", "pcas", "pb", "VDD", 8, 1, CASC))
-    devs.append(mos("nfet", "MNB", "nbias", "nbias", "VSS", "VSS", P["sink_w"], P["sink_l"],
-                    "sink unit diode"))
+    for i in (1, 2):
+        devs.append(mos("nfet", "MNB%d" % i, "nbias", "nbias", "VSS", "VSS", P["sink_w"], P["sink_l"],
+                        "sink diode, two units share one PTAT unit"))
     devs.append(mos("plvt", "MPN", "pn", "pg_ptat", "VDD", "VDD", 8, 20, UNIT))
     devs.append(mos("plvt", "MCN", "ncas", "pcas", "pn", "VDD", 8, 1, CASC))
     devs.append(mos("nfet", "MNC", "ncas", "ncas", "VSS", "VSS", P["ncas_w"], P["ncas_l"],
                     "narrow diode, sets folding nodes"))
 
+    # load cascode bias
+    # The cascode gate sits one VSG of a starved pfet_01v8 diode below VDD. Its threshold
+    # cancels against the cascodes of the same type, which leaves 0.29 to 0.40 V across
+    # the loads at every corner; on pcas the diode-side cascode fell into triode at fs 125 C.
+    devs.append(mos("pfet", "MLB", "lcas", "lcas", "VDD", "VDD", P["lb_w"], P["lb_l"],
+                    "starved diode, 0.3 V above a cascode VSG"))
+    devs.append(mos("nfet", "MSL", "lcas", "nbias", "VSS", "VSS", P["sink_w"], P["sink_l"],
+                    "sink unit, 0.47 uA"))
+
     # folded branches
     devs.append(mos("nfet", "MFP", "cp", "ncas", "trim_p", "VSS", P["fold_w"], P["fold_l"], "folding cascode"))
     devs.append(mos("nfet", "MFN", "out", "ncas", "trim_n", "VSS", P["fold_w"], P["fold_l"], "folding cascode"))
     for i in (1, 2):
-        devs.append(mos("plvt", "MLP%d" % i, "lp", "cp", "VDD", "VDD", P["load_w"], P["load_l"], "load, short for a high mirror pole"))
-        devs.append(mos("plvt", "MLCP%d" % i, "cp", "pcas", "lp", "VDD", 8, P["lc_l"], "load cascode"))
-        devs.append(mos("plvt", "MLN%d" % i, "ln", "cp", "VDD", "VDD", P["load_w"], P["load_l"], "load, short for a high mirror pole"))
-        devs.append(mos("plvt", "MLCN%d" % i, "out", "pcas", "ln", "VDD", 8, P["lc_l"], "load cascode"))
+        devs.append(mos("pfet", "MLP%d" % i, "lp", "cp", "VDD", "VDD", P["load_w"], P["load_l"],
+                        "pfet_01v8 load, gm/ID 14 at 0.4 uA, 128 um2 a side"))
+        devs.append(mos("pfet", "MLCP%d" % i, "cp", "lcas", "lp", "VDD", P["lc_w"], P["lc_l"],
+                        "load cascode, same type as MLB"))
+        devs.append(mos("pfet", "MLN%d" % i, "ln", "cp", "VDD", "VDD", P["load_w"], P["load_l"],
+                        "matches MLP%d" % i))
+        devs.append(mos("pfet", "MLCN%d" % i, "out", "lcas", "ln", "VDD", P["lc_w"], P["lc_l"],
+                        "load cascode, same type as MLB"))
 
     # hold switch
     devs.append(mos("nfet", "MHN", "out", "CALB", "drive", "VSS", 1, 0.15, "hold switch"))
@@ -110,8 +130,8 @@ def amp():
                     "complement, passes the mid-rail trip point at ss -40 C"))
 
     devs += [wire("Cw1", "out", "10f"), wire("Cw2", "trim_p", "20f"), wire("Cw3", "trim_n", "20f"),
-             wire("Cw4", "cp", "5f"), wire("Cw5", "tail", "5f"), wire("Cw6", "inp", "5f"),
-             wire("Cw7", "nbias", "10f"), wire("Cw8", "ncas", "5f")]
+             wire("Cw4", "cp", "5f"), wire("Cw5", "tail", "10f"), wire("Cw6", "inp", "5f"),
+             wire("Cw7", "nbias", "10f"), wire("Cw8", "ncas", "5f"), wire("Cw9", "lcas", "5f")]
     ports = [("VDD", "io"), ("VSS", "io"), ("A", "io"), ("B", "io"), ("drive", "io"),
              ("pg_ptat", "io"), ("pcas", "io"), ("CAL", "in"), ("CALB", "in"), ("ZERO", "in"),
              ("ZEROB", "in"), ("SIGN", "out"),
@@ -136,29 +156,67 @@ def trim():
         devs.append(cell("mux2_1", "x_m%d" % k, "TRIM in cal", A0=q, A1=data, S="CAL", X=sel))
         devs.append(cell("inv_1", "x_i%d" % k, "switch complement", A=sel, Y=other))
 
-    # reference diode
-    devs.append(mos("nfet", "MR", "iref", "iref", "VSS", "VSS", P["ref_w"], P["ref_l"],
-                    "iref diode, one DAC unit is 0.25 mV of gm"))
+    # PTAT share of the reference
+    # iref (VREF/R4) alone lets the step fall 8% from 27 to 125 C and PTAT current alone
+    # lets it rise 19%. One PTAT unit beside iref holds it within 2% at every corner.
+    devs.append(mos("plvt", "MPR", "rs", "pg_ptat", "VDD", "VDD", 8, 20, UNIT))
+    devs.append(mos("plvt", "MCR", "iref", "pcas", "rs", "VDD", 8, 1, CASC))
+
+    # reference divider
+    for i in range(1, int(P["div_units"]) + 1):
+        devs.append(mos("nfet", "MD%d" % i, "iref", "iref", "dsrc", "VSS", P["div_w"], P["div_l"],
+                        "divider diode unit %d of 19" % i))
+    devs.append(mos("nfet", "MDO", "pdiv", "iref", "dsrc", "VSS", P["div_w"], P["div_l"],
+                    "1/19 of iref plus a PTAT unit"))
+
+    # reference limit
+    # The divider's sources share a sink that can carry eight PTAT units. It sits in
+    # triode at about half load; when the PTAT current collapses it cuts iref, so that the
+    # DAC current never outgrows the amplifier's tail and drags the loop down with it.
+    devs.append(mos("plvt", "MPL", "ls", "pg_ptat", "VDD", "VDD", 8, 20, UNIT))
+    devs.append(mos("plvt", "MCL", "lb", "pcas", "ls", "VDD", 8, 1, CASC))
+    devs.append(mos("nfet", "MLD", "lb", "lb", "VSS", "VSS", P["div_w"], P["div_l"], "limit diode, one PTAT unit"))
+    for i in range(1, int(P["limit_units"]) + 1):
+        devs.append(mos("nfet", "MLS%d" % i, "dsrc", "lb", "VSS", "VSS", P["div_w"], P["div_l"],
+                        "limit sink unit %d of 8" % i))
+    devs.append(mos("pfet", "MPD", "pdiv", "pdiv", "VDD", "VDD", 2, 8, "turns the divided current"))
+    devs.append(mos("pfet", "MPO", "dref", "pdiv", "VDD", "VDD", 2, 8, "matches MPD"))
+
+    # DAC reference diode, the DAC unit repeated
+    for i in range(1, int(P["ref_units"]) + 1):
+        devs.append(mos("nfet", "MR%d" % i, "dref", "dref", "VSS", "VSS", P["dac_w"], P["dac_l"],
+                        "reference unit %d, same device as a DAC unit" % i))
 
     # binary DAC, repeated units because narrow fingers do not scale with nf
     for k in range(6):
         for i in range(2 ** k):
-            devs.append(mos("nfet", "MU%d_%d" % (k, i), "u%d" % k, "iref", "VSS", "VSS",
-                            P["dac_w"], P["dac_l"], "DAC unit, 0.25 mV"))
+            devs.append(mos("nfet", "MU%d_%d" % (k, i), "u%d" % k, "dref", "VSS", "VSS",
+                            P["dac_w"], P["dac_l"], "DAC unit, 8.8 nA, 0.55 mV"))
         devs.append(mos("nfet", "MSP%d" % k, "trim_p", "s%d" % k, "u%d" % k, "VSS", 0.42, 0.15,
                         "steering switch"))
         devs.append(mos("nfet", "MSN%d" % k, "trim_n", "s%db" % k, "u%d" % k, "VSS", 0.42, 0.15,
                         "steering switch"))
-    devs.append(mos("nfet", "MUF", "trim_n", "iref", "VSS", "VSS", P["dac_w"], P["dac_l"],
-                    "fixed unit, zero at 100000"))
-    devs.append(mos("nfet", "MUH", "uh", "iref", "VSS", "VSS", P["dac_w"], P["dac_l"],
+    # fixed units
+    # Four units and a series pair put the zero near code 33.6. The step grows with the code
+    # (from code 0 to 63 the PTAT current, and the pair's gm with it, falls by a quarter
+    # at -40 C), so this centres the range in millivolts rather than in codes.
+    for i in range(1, int(P["fixed_units"]) + 1):
+        devs.append(mos("nfet", "MUF%d" % i, "trim_n", "dref", "VSS", "VSS", P["dac_w"], P["dac_l"],
+                        "fixed unit %d of 4" % i))
+    devs.append(mos("nfet", "MUFHA", "trim_n", "dref", "fh", "VSS", P["dac_w"], P["dac_l"],
+                    "two units in series, half a fixed unit"))
+    devs.append(mos("nfet", "MUFHB", "fh", "dref", "VSS", "VSS", P["dac_w"], P["dac_l"],
+                    "lower unit of the series pair"))
+    devs.append(mos("nfet", "MUH", "uh", "dref", "VSS", "VSS", P["dac_w"], P["dac_l"],
                     "half step, centres residual"))
     devs.append(mos("nfet", "MSH", "trim_n", "CAL", "uh", "VSS", 0.42, 0.15, "half step in cal"))
 
-    devs += [wire("Cw1", "iref", "10f"), wire("Cw2", "trim_p", "20f"), wire("Cw3", "trim_n", "20f")]
+    devs += [wire("Cw1", "iref", "10f"), wire("Cw2", "trim_p", "20f"), wire("Cw3", "trim_n", "20f"),
+             wire("Cw4", "dref", "10f"), wire("Cw5", "pdiv", "5f"), wire("Cw6", "dsrc", "5f"),
+             wire("Cw7", "lb", "5f")]
     ports = [("VDD", "io"), ("VSS", "io")] + [("T%d" % k, "in") for k in range(5, -1, -1)] + [
         ("CAL", "in"), ("LATCH", "in"), ("CLR", "in"), ("iref", "io"), ("trim_p", "io"),
-        ("trim_n", "io")]
+        ("trim_n", "io"), ("pg_ptat", "io"), ("pcas", "io")]
     write_schematic(OUT + "/eurvane_trim.sch", ports, devs)
 
 
