@@ -36,8 +36,8 @@ foreach trial 0 1m
   reset
   set temp = $corner_celsius
   foreach unit 1 2 3 4
-    let kit_shift = @m.xdut.xcore.xamp.xmin$unit.msky130_fd_pr__pfet_01v8_lvt[delvto]
-    alter @m.xdut.xcore.xamp.xmin$unit.msky130_fd_pr__pfet_01v8_lvt[delvto] = kit_shift + $trial
+    let kit_shift = @m.xdut.xcore.xamp.xmin{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto]
+    alter @m.xdut.xcore.xamp.xmin{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto] = kit_shift + $trial
   end
   tran 0.1u 2u
   let error_now = v(xdut.xcore.a)[length(time) - 1] - v(xdut.xcore.b)[length(time) - 1]
@@ -53,8 +53,8 @@ foreach step 36 37 38
   reset
   set temp = $corner_celsius
   foreach unit 1 2 3 4
-    let kit_shift = @m.xdut.xcore.xamp.xmin$unit.msky130_fd_pr__pfet_01v8_lvt[delvto]
-    alter @m.xdut.xcore.xamp.xmin$unit.msky130_fd_pr__pfet_01v8_lvt[delvto] = kit_shift + $input_shift
+    let kit_shift = @m.xdut.xcore.xamp.xmin{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto]
+    alter @m.xdut.xcore.xamp.xmin{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto] = kit_shift + $input_shift
   end
   tran 0.1u 2u
   let error_now = v(xdut.xcore.a)[length(time) - 1] - v(xdut.xcore.b)[length(time) - 1]
@@ -67,8 +67,8 @@ alterparam pgood_at = 2u
 reset
 set temp = $corner_celsius
 foreach unit 1 2 3 4
-  let kit_shift = @m.xdut.xcore.xamp.xmin$unit.msky130_fd_pr__pfet_01v8_lvt[delvto]
-  alter @m.xdut.xcore.xamp.xmin$unit.msky130_fd_pr__pfet_01v8_lvt[delvto] = kit_shift + $input_shift
+  let kit_shift = @m.xdut.xcore.xamp.xmin{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto]
+  alter @m.xdut.xcore.xamp.xmin{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto] = kit_shift + $input_shift
 end
 tran 0.1u 100u
 let last = length(time) - 1

@@ -32,8 +32,8 @@ set wr_vecnames
 * OFFSET DEVICES (the four units of one input of eurvane_ptat_amp)
 * The kit sets delvto for the corner and for mismatch, so the shift is added to it.
 foreach unit 1 2 3 4
-  let delvto_kit = @m.xdut.xcore.xamp.xmin$unit.msky130_fd_pr__pfet_01v8_lvt[delvto]
-  alter @m.xdut.xcore.xamp.xmin$unit.msky130_fd_pr__pfet_01v8_lvt[delvto] = delvto_kit + offset_shift
+  let delvto_kit = @m.xdut.xcore.xamp.xmin{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto]
+  alter @m.xdut.xcore.xamp.xmin{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto] = delvto_kit + offset_shift
 end
 
 save vdd vref vsup#branch cal_done trim5 trim4 trim3 trim2 trim1 trim0
