@@ -59,8 +59,8 @@ def amp():
         devs.append(mos("plvt", "MCT%d" % i, "tail", "pcas", "tsrc", "VDD", 8, 1, CASC))
 
     # input pair
-    # Four units a side, interleaved, for 0.70 mV sigma of the pair; long enough that
-    # the pair keeps 0.14 V of VSG at fs 125 C.
+    # Four units a side, interleaved, at gm/ID 17. The pair gives about 0.75 mV sigma
+    # of offset and the sinks and loads 0.3 to 0.4 mV, so the pair dominates.
     for i in range(1, 5):
         devs.append(mos("plvt", "MIP%d" % i, "trim_p", "inp", "tail", "tail", P["pair_w"], P["pair_l"],
                         "pair unit %d of 4, weak inversion, 480 um2 a side" % i, nf=3))
@@ -72,8 +72,8 @@ def amp():
     devs.append(mos("nfet", "MSA", "A", "CAL", "inp", "VSS", 1, 0.15, "cal: inp on A"))
 
     # folding sinks
-    # Half-unit sinks at low gm/ID, five a side: 2.4 uA against 1.9 uA of the pair, so the
-    # folded branches carry little current and the sinks refer little offset to the input.
+    # Half-unit sinks at gm/ID 9, five a side: 2.4 uA against 1.9 uA of the pair, so the
+    # folded branches carry 0.7 uA and the long sinks refer two thirds of their spread.
     for side in ("p", "n"):
         for i in range(1, 6):
             devs.append(mos("nfet", "MS%s%d" % (side, i), "trim_" + side, "nbias", "VSS", "VSS",
