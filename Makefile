@@ -34,7 +34,7 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 # LAYOUT
 # Each drawn leaf is a Magic script that writes build/layout/CELL.gds. Magic exits 0
 # on a script error, so the GDS is checked instead.
-DRAWN := eurvane_r13 eurvane_nl eurvane_ptat
+DRAWN := eurvane_r13 eurvane_nl eurvane_ptat eurvane_ptat_amp
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(DRAWN:%=$(BUILD)/layout/%.gds)
 
