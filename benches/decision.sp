@@ -2,7 +2,7 @@ Eurvane search decision: an input half an LSB from both boundaries of code 37
 .include ../spice/eurvane.spice
 
 .param vdd=1.8 vsupply={vdd} pgood_at=1
-.param code=37
+.param code=37 ishift=0
 
 * BENCH
 Vsupply vdd 0 dc {vsupply}
@@ -13,6 +13,11 @@ Rclock clock_src clock 1k
 Xdut vdd 0 vref pgood clock done trim5 trim4 trim3 trim2 trim1 trim0 eurvane
 Cload vref 0 2p
 Bsense tsense 0 v=temper
+
+* INPUT SHIFT
+* Extraction renumbers the amplifier's devices, so the input error is shifted by a
+* current drawn from the folding node trim_n, as a DAC unit does.
+Ishift xdut.xcore.trim_n 0 dc {ishift}
 
 * HELD CODE
 .include trim_hold.inc
@@ -26,36 +31,30 @@ tran 0.1u 1u
 let corner_temp = tsense[0]
 set corner_celsius = $&corner_temp
 
-* INPUT SHIFT THAT CENTRES CODE 37
+* SHIFT THAT CENTRES CODE 37
 * Code 37 (100101) ends on a kept bit after a cleared one, and both carry only half
-* an LSB of margin once the input error at 37 is zero. reset drops every alter and
-* restores the kit's own delvto, so the shift is added to it again after each reset.
+* an LSB of margin once the input error at 37 is zero.
 set target = 37
-foreach trial 0 1m
+foreach trial 0 20n
   alterparam code = $target
+  alterparam ishift = $trial
   reset
   set temp = $corner_celsius
-  foreach unit 1 2 3 4
-    let kit_shift = @m.xdut.xcore.xamp.xmin{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto]
-    alter @m.xdut.xcore.xamp.xmin{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto] = kit_shift + $trial
-  end
   tran 0.1u 2u
   let error_now = v(xdut.xcore.a)[length(time) - 1] - v(xdut.xcore.b)[length(time) - 1]
   set error_$trial = $&error_now
 end
-let slope = ($error_1m - $error_0)/1m
+let slope = ($error_20n - $error_0)/20n
 let shift = -$error_0/slope
 set input_shift = $&shift
+set shift_slope = $&slope
 
 * CENTRED CODE AND ITS NEIGHBOURS
 foreach step 36 37 38
   alterparam code = $step
+  alterparam ishift = $input_shift
   reset
   set temp = $corner_celsius
-  foreach unit 1 2 3 4
-    let kit_shift = @m.xdut.xcore.xamp.xmin{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto]
-    alter @m.xdut.xcore.xamp.xmin{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto] = kit_shift + $input_shift
-  end
   tran 0.1u 2u
   let error_now = v(xdut.xcore.a)[length(time) - 1] - v(xdut.xcore.b)[length(time) - 1]
   set centred_$step = $&error_now
@@ -64,12 +63,9 @@ end
 * SEARCH FROM MID-SCALE
 alterparam code = 32
 alterparam pgood_at = 2u
+alterparam ishift = $input_shift
 reset
 set temp = $corner_celsius
-foreach unit 1 2 3 4
-  let kit_shift = @m.xdut.xcore.xamp.xmin{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto]
-  alter @m.xdut.xcore.xamp.xmin{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto] = kit_shift + $input_shift
-end
 tran 0.1u 80u
 let last = length(time) - 1
 let half = v(vdd)[last]/2
@@ -82,7 +78,7 @@ let code_error_lsb = found - $target
 let lsb = ($centred_38 - $centred_36)/2
 let center_error_lsb = $centred_37/lsb
 let lsb_mv = abs(lsb)*1000
-echo "input shift $input_shift V, searched code $&found, CAL_DONE $&done_level V"
+echo "shift current $input_shift A, $shift_slope V/A, searched code $&found, CAL_DONE $&done_level V"
 print lsb_mv center_error_lsb done_level
 print code_error_lsb
 .endc

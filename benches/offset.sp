@@ -21,7 +21,7 @@ tran 0.1u 4u
 let last = length(v(vref)) - 1
 let offset_mv = 1000*(v(xdut.xcore.a)[last] - v(xdut.xcore.b)[last])
 let settled_mv = 1000*(v(xdut.xcore.a)[last] - v(xdut.xcore.b)[last - 10])
-let unit_ua = -1e6*@m.xdut.xcore.xamp.xmpt1.msky130_fd_pr__pfet_01v8_lvt[id]
+let unit_vsg = v(vdd)[last] - v(xdut.pg_ptat)[last]
 let vref_v = v(vref)[last]
 
 * operating point check
@@ -33,7 +33,7 @@ foreach node s0 s1 s2 s3 s4 s5
   let held = held + bit*(v(xdut.xcore.xtrim.$node)[last] gt v(vdd)[last]/2)
   let bit = 2*bit
 end
-echo "code $&held, PTAT unit $&unit_ua uA, VREF $&vref_v V, A - B $&offset_mv mV"
+echo "code $&held, PTAT unit VSG $&unit_vsg V, VREF $&vref_v V, A - B $&offset_mv mV"
 if held ne 32 or vref_v lt 0.9 or vref_v gt 1.1 or abs(settled_mv - offset_mv) gt 0.01
   echo "operating point not the circuit's one state, or not settled"
   let offset_mv = 1e6

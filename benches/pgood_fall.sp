@@ -14,7 +14,10 @@ Eurvane PGOOD fall during the trim search
 .csparam tlow={tgood + 70u}
 .csparam tback={tgood + 80u}
 .csparam tstop={tgood + 300u}
-.csparam offset_shift=10m
+
+* INPUT SHIFT
+* 200 nA drawn from one folding node, about 9 mV at the amplifier input at tt.
+.param offset_current=200n
 
 * SUPPLY
 vsup vdd 0 pwl 0 0 {tramp} {vdd}
@@ -29,16 +32,10 @@ rclk clk_src clk 1k
 * DEVICE UNDER TEST
 xdut vdd 0 vref pgood clk cal_done trim5 trim4 trim3 trim2 trim1 trim0 eurvane
 cload vref 0 2p
+ishift xdut.xcore.trim_n 0 dc {offset_current}
 
 .control
 set num_threads=1
-
-* OFFSET DEVICES (the four units of one input of eurvane_ptat_amp)
-* The kit sets delvto for the corner and for mismatch, so the shift is added to it.
-foreach unit 1 2 3 4
-  let delvto_kit = @m.xdut.xcore.xamp.xmin{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto]
-  alter @m.xdut.xcore.xamp.xmin{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto] = delvto_kit + offset_shift
-end
 
 save vdd vref pgood cal_done trim5 trim4 trim3 trim2 trim1 trim0
 * LATCH NODES (DAC code after the select in eurvane_trim)

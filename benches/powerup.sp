@@ -6,9 +6,12 @@ Eurvane power-up and calibration from a VDD ramp
 .param tgood={tramp*min(1, vgood/vdd)}
 .csparam tstop={tramp*min(1, vgood/vdd) + 300u}
 
-* A 10 mV threshold shift on one input device gives the search real work. The
-* sign flips between the two ramps so that both halves of the trim range are used.
-.csparam offset_shift={tramp < 50u ? 10m : -10m}
+* INPUT SHIFT
+* 200 nA drawn from one folding node shifts the amplifier's input error by about
+* 9 mV at tt and gives the search real work. Its sign flips between the two ramps so
+* that both halves of the trim range are used. A current is used because extraction
+* renumbers the amplifier's devices. It adds at most 0.2 uA to the supply current.
+.param offset_current={tramp < 50u ? 200n : -200n}
 
 * SUPPLY
 vsup vdd 0 pwl 0 0 {tramp} {vdd}
@@ -23,18 +26,12 @@ rclk clk_src clk 1k
 * DEVICE UNDER TEST
 xdut vdd 0 vref pgood clk cal_done trim5 trim4 trim3 trim2 trim1 trim0 eurvane
 cload vref 0 2p
+ishift xdut.xcore.trim_n 0 dc {offset_current}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-
-* OFFSET DEVICES (the four units of one input of eurvane_ptat_amp)
-* The kit sets delvto for the corner and for mismatch, so the shift is added to it.
-foreach unit 1 2 3 4
-  let delvto_kit = @m.xdut.xcore.xamp.xmin{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto]
-  alter @m.xdut.xcore.xamp.xmin{$unit}.msky130_fd_pr__pfet_01v8_lvt[delvto] = delvto_kit + offset_shift
-end
 
 save vdd vref vsup#branch cal_done trim5 trim4 trim3 trim2 trim1 trim0
 * LATCH NODES (DAC code after the select in eurvane_trim)
@@ -52,6 +49,5 @@ let latch1 = v(xdut.xcore.xtrim.s1)
 let latch0 = v(xdut.xcore.xtrim.s0)
 wrdata powerup.txt vdd vref idd cal_done trim5 trim4 trim3 trim2 trim1 trim0
 + latch5 latch4 latch3 latch2 latch1 latch0
-echo "offset shift on the amplifier input: $&offset_shift V"
 .endc
 .end

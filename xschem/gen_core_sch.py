@@ -129,9 +129,6 @@ def amp():
     devs.append(mos("pfet", "MZP", "out", "ZEROB", "SIGN", "VDD", 0.42, 0.15,
                     "complement, passes the mid-rail trip point at ss -40 C"))
 
-    devs += [wire("Cw1", "out", "10f"), wire("Cw2", "trim_p", "20f"), wire("Cw3", "trim_n", "20f"),
-             wire("Cw4", "cp", "5f"), wire("Cw5", "tail", "10f"), wire("Cw6", "inp", "5f"),
-             wire("Cw7", "nbias", "10f"), wire("Cw8", "ncas", "5f"), wire("Cw9", "lcas", "5f")]
     ports = [("VDD", "io"), ("VSS", "io"), ("A", "io"), ("B", "io"), ("drive", "io"),
              ("pg_ptat", "io"), ("pcas", "io"), ("CAL", "in"), ("CALB", "in"), ("ZERO", "in"),
              ("ZEROB", "in"), ("SIGN", "out"),
