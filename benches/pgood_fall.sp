@@ -16,8 +16,8 @@ Eurvane PGOOD fall during the trim search
 .csparam tstop={tgood + 300u}
 
 * INPUT SHIFT
-* 200 nA drawn from one folding node, about 9 mV at the amplifier input at tt.
-.param offset_current=200n
+* 300 nA drawn from one folding node, about 10 mV at the amplifier input at tt.
+.param offset_current=300n
 
 * SUPPLY
 vsup vdd 0 pwl 0 0 {tramp} {vdd}
