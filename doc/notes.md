@@ -243,6 +243,27 @@ The whole CI run took 21.6 minutes (149 CPU minutes), of which signoff's spec ch
   pair as four-finger W=15 devices, which LVS matches against the sheet's units.
 - The PTAT leaf's dummies were first one wide device. They are now sixteen W=60 nf=4
   devices, one in each cell of the dummy ring.
+- The PTAT amplifier is drawn in six rows, each in its own tap ring. The input pair is
+  placed P N N P P N N P in the tail's own well with a dummy unit at each end, the
+  folding sinks as a checkerboard over two rows, the loads as MLP1 MLN1 MLN2 MLP2 with
+  their cascodes in the same order, and the tail units side by side in one row. Its
+  area is 15347 um2 and its extracted wiring adds 1.56 pF in all (384 fF on tail, mostly
+  the tail well's junction, against the 10 fF estimate).
+- In the amplifier's script Tcl's `$w / 2` is integer division, so for W = 1 the gate
+  pad's met1 extension landed on the source and drain strips of the 1/0.15 switches,
+  and LVS shorted VDD to A, B, drive, CAL and CALB. The script now divides by 2.0.
+- The lower gate pad of the 0.15 um devices alone broke the met1 minimum area (0.067
+  um2). The pad is extended to 0.29 x 0.38 um.
+- The amplifier's own gain testbench first used an unlimited servo on A, which settled
+  with A at -6.2 V, where MSA conducts from its drain side and ties both inputs
+  together. The servo is limited to 0.2 V with a tanh.
+- The power-up, PGOOD-fall and decision testbenches first shifted the input error by
+  adding to the delvto of the amplifier's input devices. The drawn amplifier's devices
+  are renumbered by extraction (each 30/4 nf=3 unit becomes three W=10 devices), so the
+  testbenches now draw a current from the folding node trim_n, as a DAC unit does. The
+  decision testbench measures 31.8 mV per uA at tt, so 300 nA is about 10 mV. The trim
+  sweep reads the PTAT unit threshold from the DAC's own PTAT unit in eurvane_trim,
+  which is not drawn.
 - signoff's LVS merges series resistors, so it compares the total length of R1 and of R3.
   The planted layout fault `tests/faults/eurvane_r13_layout_short.patch` shorts the first
   R1 unit with a met3 strap, which LVS catches (`signoff run signoff/eurvane_r13.toml`).
