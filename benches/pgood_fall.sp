@@ -16,7 +16,7 @@ Eurvane PGOOD fall during the trim search
 .csparam tstop={tgood + 300u}
 
 * INPUT SHIFT
-* 300 nA drawn from one folding node, about 10 mV at the amplifier input at tt.
+* 300 nA drawn from one folding node, about 9 mV at the amplifier input at tt.
 .param offset_current=300n
 
 * SUPPLY

@@ -8,7 +8,7 @@ Eurvane power-up and calibration from a VDD ramp
 
 * INPUT SHIFT
 * 300 nA drawn from one folding node shifts the amplifier's input error by about
-* 10 mV at tt and gives the search real work. Its sign flips between the two ramps so
+* 9 mV at tt (17 codes) and gives the search real work. Its sign flips between the two ramps so
 * that both halves of the trim range are used. A current is used because extraction
 * renumbers the amplifier's devices. It adds at most 0.3 uA to the supply current.
 .param offset_current={tramp < 50u ? 300n : -300n}

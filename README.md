@@ -12,7 +12,7 @@ through a 6-bit current trim at every power-up.
 ```
             VDD ────────────────────────────────────────────────────────────
   start-up ──kick──► PTAT generator ──pg_ptat──► summing mirror ──► VREF
-  (4 MOS)   │         M4(1)  M3(8)+R1    │   ▲     (K1 K2 K3)        │
+  (4 MOS)   │         M4(2) M3(16)+R1    │   ▲     (K1 K2 K3)        │
             │ CLR     A ─┐    ┌─ B       │   │         ▲  ▲       R4 ┴ 2 pF
             ▼            ▼    ▼          │   └ drive ─ PTAT amplifier ◄── trim DAC ◄── latches
         trim latches  PTAT amplifier ────┘     (folded cascode,          (6 bit + select)
@@ -86,14 +86,14 @@ NumPy and pytest, and the SKY130 PDK under `PDK_ROOT`.
 
 ```
 make        # build, then run the power-up testbench at tt and print VREF
-make test   # what CI runs: pytest, then signoff run signoff/eurvane.toml
+make test   # what CI runs: pytest, then signoff run on each drawn leaf and on signoff/eurvane.toml
 ```
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics, one block a file, and the script that types out the weight blocks |
+| xschem/ | leaf schematics, one block a file, and the two scripts that type them out |
 | spice/ | the hand-written top level `eurvane` and the controller's cosimulation wrapper |
 | rtl/ | the calibration controller and its d_cosim wrapper |
 | benches/ | ngspice testbenches |

@@ -261,7 +261,7 @@ The whole CI run took 21.6 minutes (149 CPU minutes), of which signoff's spec ch
   adding to the delvto of the amplifier's input devices. The drawn amplifier's devices
   are renumbered by extraction (each 30/4 nf=3 unit becomes three W=10 devices), so the
   testbenches now draw a current from the folding node trim_n, as a DAC unit does. The
-  decision testbench measures 31.8 mV per uA at tt, so 300 nA is about 10 mV. The trim
+  decision testbench measures 31.8 mV per uA at tt, so 300 nA is about 9 mV, and the power-up runs at tt search codes 50 and 15 with +300 and -300 nA. The trim
   sweep reads the PTAT unit threshold from the DAC's own PTAT unit in eurvane_trim,
   which is not drawn.
 - signoff's LVS merges series resistors, so it compares the total length of R1 and of R3.
