@@ -14,13 +14,12 @@ all: build
 build: netlists layout cosim
 
 # SCHEMATICS
-# The leaf sheets are typed out by two scripts; the resistor strings are given in
-# units of res_high_po W=1 L=20 (R1 R2 R3 R4), as the weight fit chose them.
-RESISTOR_UNITS := 10 65 109 61
+# The leaf sheets are the source. Only the R1 and R3 array is typed out by a script,
+# in units of res_high_po W=1 L=20 as the weight fit chose them.
+R1_R3_UNITS := 10 109
 
 schematics:
-	$(PYTHON) xschem/gen_core_sch.py xschem
-	$(PYTHON) xschem/gen_weights_sch.py xschem $(RESISTOR_UNITS)
+	$(PYTHON) xschem/gen_r13_sch.py xschem $(R1_R3_UNITS)
 
 netlists: $(NETLISTS)
 
