@@ -93,7 +93,7 @@ make test   # what CI runs: pytest, then signoff run on each drawn leaf and on s
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics, one block a file, and the two scripts that type them out |
+| xschem/ | leaf schematics, one block a file, and the script that types out the R1 and R3 array |
 | spice/ | the hand-written top level `eurvane` and the controller's cosimulation wrapper |
 | rtl/ | the calibration controller and its d_cosim wrapper |
 | benches/ | ngspice testbenches |
