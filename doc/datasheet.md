@@ -9,7 +9,7 @@ so no figure comes from an extracted layout, and the Verilog-A model does not ex
 ## Functions
 
 - Reference voltage VREF from three summed currents into R4: a subthreshold PTAT current
-  (M4 and eight units of M3 across R1), a CTAT current (pnp_05v5 VEB across R2) and a
+  (two units of M4 and sixteen of M3 across R1), a CTAT current (pnp_05v5 VEB across R2) and a
   nonlinear current (VGS of the subthreshold M8 across R3).
 - Kick start-up that releases once the PTAT core conducts and clears the trim latches to
   mid-scale.
@@ -101,4 +101,16 @@ and moves to its calibrated value when CAL falls.
 
 ## Area
 
-The layout is not drawn yet, so no area is reported.
+The core is drawn in four leaves. The areas are bounding boxes from signoff's run on
+each leaf's own configuration (`signoff run signoff/CELL.toml`), and bind nothing. The
+trim DAC, the CTAT generator, the summing block, the start-up and the controller are
+not drawn.
+
+| Leaf | Contents | Area |
+|---|---|---|
+| eurvane_ptat | M4 and M3 as a 3 x 3 common centroid with a dummy ring, the PTAT mirrors, C1 | 13140 um2 |
+| eurvane_ptat_amp | folded-cascode PTAT amplifier, sense inverter and switches | 15347 um2 |
+| eurvane_nl | M8, M9, their mirror units and C3 | 5290 um2 |
+| eurvane_r13 | R1 and R3, interdigitated units with end dummies | 5952 um2 |
+
+![PTAT amplifier layout](eurvane_ptat_amp_layout.png)
