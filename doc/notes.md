@@ -120,6 +120,46 @@ Attempt 5 is the design (`signoff sim signoff/eurvane.toml dc --corner C --sampl
   and raises the same trim's input offset. The mismatch run put the searched codes
   between 22 and 45, so the margin is about 2 sigma of code.
 
+- Revision. The DAC reference is now the DAC unit itself: 20 nfet 0.55/20 diodes fed
+  through a divider (19 nfet 2/4 diodes with one more as the output, turned by pfet 2/8
+  mirrors) from iref plus exactly one PTAT unit. With iref alone the step fell 8% at
+  125 C and with PTAT current alone it rose 19%; the first trial of 2.5 PTAT units
+  overshot (+5.6% and -6% at tt). One unit gives cold and hot ratios of 0.984 and 1.000 at
+  tt, and 0.975 to 1.017 over the five corners (trim_sweep testbench, `signoff sim
+  signoff/eurvane.toml trim_sweep --corner C --samples 0`, on the drawn amplifier).
+- The step grows with the code, because the PTAT current falls by about a quarter from
+  code 0 to code 63 at -40 C, so code 0 first reached only -15.2 mV at ss -40 C. Four
+  fixed units and a half unit (two units in series) move the zero to about code 33.6 and
+  the step is 0.543 mV at tt. A nominal part now searches code 34, and code 32 reads
+  about -0.93 mV.
+- From a start at about 14% of the normal current, code 63 at -40 C collapsed: the iref
+  part of the DAC current outgrew the starved tail, the start-up kicked and cleared the
+  latches. Eight nfet 2/4 sinks biased from one PTAT unit now limit the divider. In the
+  normal state they sit in triode at about 46% load (39 mV across them) and cut iref
+  only when the PTAT current collapses. Codes 0 and 63 now reach -16.12 and +15.74 mV at
+  ss (both ss corners) and beyond -16.59 and +16.34 mV at the other corners, each started
+  from about a tenth of the normal current.
+- The trim sweep first flagged a code that was not held with +1e6, which the minimum taken
+  over temperature for code 63 hid. The flag now has the sign that fails its row. The
+  start state was first the units' threshold plus 0.1 V, only about 6% of the current at
+  125 C, where the start-up itself kicks at ff; it is now a third of the normal overdrive.
+
+## Amplifier offset
+
+- The first amplifier's offset was 2.7 mV sigma, mostly from its loads and sinks. The
+  input pair is now four pfet_01v8_lvt 30/4 (nf=3) units a side at gm/ID 17, the sinks
+  five nfet 2/20 a side at gm/ID 9, and the loads pfet_01v8 8/8 at gm/ID 14. The offset
+  testbench gives 0.846 mV sigma over 30 samples at tt (`signoff sim
+  signoff/eurvane.toml offset --corner tt`, schematic amplifier). With the pair made ten
+  times larger in a scratch run the rest gives 0.39 mV, so the pair gives about 0.75 mV
+  and dominates.
+- The amp_offset row takes the sigma, not signoff's 3sigma statistic, because that one
+  is the mean plus three sigma and would count the designed -0.93 mV zero shift at
+  code 32 as offset.
+- Over 30 samples at tt the searched codes are 31 to 37 (the first circuit's were 22 to
+  45) and the box TC 12.0 to 34.95 ppm/C, worst at sample 11 with code 35 (dc
+  testbench, 30 samples, schematic amplifier).
+
 ## Supply rejection
 
 - At ss_cold the dc testbench first gave 44.6 dB (2.1 mV over 1.62 to 1.98 V). The K2 copy
@@ -141,6 +181,13 @@ Attempt 5 is the design (`signoff sim signoff/eurvane.toml dc --corner C --sampl
   removed it in a scratch run (fs, high resistors: 148 to 34.9 ppm/C), but raised tt
   from 21.6 to 37.0 ppm/C before any refit, so the change waits for a refit of the
   weights and is not in this circuit.
+
+- Revision. The loads are pfet_01v8 8/8 with their cascodes (pfet 8/1) biased from their
+  own starved pfet 1/8 diode (lcas) instead of pcas. The cascode threshold cancels
+  against the diode's, which leaves 0.34 V across the loads at fs 125 C 1.62 V against
+  0.12 V needed, and 0.60 V across the diode-side cascode against 0.08 V. The dc
+  testbench at fs_hot gives 16.7 ppm/C (188 ppm/C with the first amplifier), code 34,
+  VREF at 27 C 1.0043 V and 56.6 dB, on the drawn amplifier.
 
 ## Noise
 
