@@ -207,6 +207,16 @@ Attempt 5 is the design (`signoff sim signoff/eurvane.toml dc --corner C --sampl
   stability_op). On a copy with the 10 us fallback and no start-up, noise_op failed with
   three windows missed.
 
+- In the one state the estimate at tt is 30.3 uVrms from 0.1 to 10 Hz, nearly all flicker
+  noise (`signoff sim signoff/eurvane.toml noise --corner tt --samples 0`, drawn PTAT
+  generator and amplifier; the ranking is printed by `scripts/noise_contributors.py`).
+  The four extracted fingers of M4 (nfet_01v8 W=15 L=1.5, the diode on A) give 11.2 uVrms
+  each, 55% of the noise power together. Next come the amplifier's folding sinks
+  (nfet 2/20) at 4.4 uVrms each, about 2% of the power each. With the first amplifier's
+  nfet 2/4 sinks the same testbench gave 78.3 uVrms, of which the eight sinks gave 86%.
+  It is an estimate from .noise, since the circuit is clocked only during calibration
+  and ngspice has no periodic noise analysis.
+
 ## Run times
 
 Wall times of single runs in the CI run (commit 75fce0e, `bash .ci/run` in a clean clone,
