@@ -189,6 +189,12 @@ Attempt 5 is the design (`signoff sim signoff/eurvane.toml dc --corner C --sampl
   testbench at fs_hot gives 16.7 ppm/C (188 ppm/C with the first amplifier), code 34,
   VREF at 27 C 1.0043 V and 56.6 dB, on the drawn amplifier.
 
+- With the revised amplifier the six crossings of `make crossings` all hold (dc
+  testbench on the drawn core, searched at each crossing's temperature): TC 16.5 to
+  34.4 ppm/C (fs with low resistors the worst), VREF at 27 C 0.9735 to 1.0157 V (sf with
+  high resistors the lowest) and rejection 50.1 dB or more. Every crossing searched
+  code 34.
+
 ## Noise
 
 - The first .noise estimate at tt was 5.3 mVrms from 0.1 to 10 Hz, with its largest
