@@ -36,7 +36,7 @@ that shows the fix; a row name refers to ``signoff/eurvane.toml``.
      - The topology of finding 1 gives VR1 = UT ln 8 minus the offset over n,
        so the trim acts on VREF.
      - dc bench, spread_raw against spread at 30 samples; trim_sweep bench,
-       rows trim_step and trim_ends at tt
+       row trim_step at tt and row trim_range at every corner
    * - 3
      - Weights from a first-order bandgap leave no room for the nonlinear
        current. This kit's pnp bows about 5 mV with PTAT bias, from its
@@ -58,7 +58,8 @@ that shows the fix; a row name refers to ``signoff/eurvane.toml``.
      - One clock a bit: the amplifier output needs about 2 us to swing to the
        trip point on half an LSB, so the last bits are misread.
      - moderate
-     - Four clocks a bit; the controller takes 62 us.
+     - Four clocks a bit; the controller takes 62 us. Case 21 found this too
+       short and the bit now takes five cycles.
      - row residual from the dc bench's timed search
    * - 6
      - The power-up run ends at the 150 us deadline and reads the final value
@@ -97,10 +98,11 @@ that shows the fix; a row name refers to ``signoff/eurvane.toml``.
      - The trim step drifts 10% over temperature with the input pair in
        moderate inversion.
      - minor
-     - Input pair in weak inversion; the DAC unit comes from the VREF/R4 copy.
-       Not met yet: the step still falls from 0.60 to 0.41 mV per code over the
-       range at tt, from the DAC mirror and the pair's slope factor.
-     - scratch runs of the dc testbench at three temperatures; pending list
+     - Input pair in weak inversion. The first circuit's step still fell from
+       0.60 to 0.41 mV per code over the range. The revision makes the DAC
+       reference the DAC unit itself and feeds it from iref plus one PTAT unit,
+       so the step follows the pair's gm (case 17).
+     - trim_sweep bench, row trim_step_temperature at every corner
    * - 12
      - VEB at 125 C was put at 0.45 V; the model gives 0.57 V at 1 uA.
      - minor
@@ -121,7 +123,8 @@ that shows the fix; a row name refers to ``signoff/eurvane.toml``.
      - serious
      - R1 and R3 are one leaf, eurvane_r13, drawn as interdigitated units of
        one width with end dummies.
-     - eurvane_r13 schematic; its layout is pending
+     - eurvane_r13, drawn and LVS clean in its own configuration; its planted
+       layout fault
    * - 15
      - At sf and fs with low resistors VREF at 27 C moves by about 31 mV
        against the 30 mV allowed, and the table's corners pair ss with high
@@ -130,7 +133,8 @@ that shows the fix; a row name refers to ``signoff/eurvane.toml``.
      - Held for the level: with the fitted weights VGS8 carries about 0.3 V of
        VREF, and the sf and fs crossings with both resistor extremes give VREF
        at 27 C from 0.980 to 1.022 V. The same runs found a hot droop at fs
-       (a load cascode of the PTAT amplifier in triode), which is open.
+       (a load cascode of the PTAT amplifier in triode), fixed in the revision
+       (case 20); the crossings then gave 0.9735 to 1.0157 V.
      - ``make crossings``; pending list
    * - 16
      - The CTAT loop has a second state (R2 driver and K1 copy at 19 nA, VREF far low). ``.noise`` at tt fell into it through ngspice's transient fallback, so its 4.9 mVrms came from the wrong state, and no start-up covered it.
