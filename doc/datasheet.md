@@ -31,21 +31,24 @@ so no figure comes from an extracted layout, and the Verilog-A model does not ex
 
 ## Trim
 
+The DAC steers 63 binary-weighted units (nfet 0.55/20) between the amplifier's two
+folding nodes, and its reference diodes are the same device. The reference current is
+iref plus one PTAT unit, so the unit current follows the input pair's gm and the step
+at the input holds over temperature. Four fixed units and a half unit put the zero near
+code 33.6, so a nominal part searches code 34.
+
 | Quantity | Value | Source |
 |---|---|---|
-| Code at reset | 100000 (zero correction) | trim latches cleared by the start-up kick |
-| Step at the amplifier input | 0.520 mV per code, codes 16 to 48, closed loop | trim_sweep testbench, tt |
-| Range at the amplifier input, open loop | (2c - 64) x 0.25 mV, -16 to +15.5 mV | DAC design |
-| Step at VREF | -2.88 mV per code, codes 16 to 48 | trim_sweep testbench, tt |
-| Closed-loop error at code 000000 and 111111 | -15.1 mV and 75.7 mV (the loop has left regulation at 111111) | trim_sweep testbench, tt |
-| Step over temperature | 0.599, 0.513 and 0.412 mV per code at -40, 27 and 125 C | scratch runs of the dc testbench, tt |
-| Residual input error after the search | 0.021 to 0.510 mV over 30 mismatch samples | dc testbench, tt |
+| Code at reset | 100000 | trim latches cleared by the start-up kick |
+| Step at the amplifier input | 0.543 mV per code, codes 16 to 48, closed loop | trim_sweep testbench, tt |
+| Step at VREF | -2.99 mV per code, codes 16 to 48 | trim_sweep testbench, tt |
+| Step at -40 and 125 C against 27 C | 0.984 and 1.000 at tt, 0.975 to 1.017 over the five corners | trim_sweep testbench, every corner |
+| Closed-loop error at codes 000000 and 111111 | -16.59 and +16.34 mV at tt, -16.12 and +15.74 mV at ss, from a tenth of the normal current | trim_sweep testbench, every corner |
+| Input error at code 100000, drift over -40 to 125 C | 0.019 mV at tt, at most 0.085 mV (fs_hot) | trim_sweep testbench, every corner |
 
-The top of the range does not hold in the closed loop. A large positive trim lowers the
-PTAT current, which lowers the input pair's gm and so raises the same trim's input
-offset, and near code 111111 the loop settles at a low-current state. At -40 C that state
-starts at code 56. The mismatch run searched codes from 22 to 45, so the margin is about
-two standard deviations of the searched code, and this stays an open item.
+The trim_sweep figures are from `signoff sim signoff/eurvane.toml trim_sweep --corner C
+--samples 0` on the drawn amplifier, run at each corner before the CI run named under
+Performance.
 
 ## Power-good
 
