@@ -62,7 +62,9 @@ foreach celsius -40 -25 -10 5 20 27 35 50 65 80 95 110 125
   set temp=$celsius
   tran 0.1u 2u
   let held = v(vref)[length(v(vref))-1]
+  let error_held = v(xdut.xcore.a)[length(v(vref))-1] - v(xdut.xcore.b)[length(v(vref))-1]
   echo "temp $celsius $&held" >> dc_points.txt
+  echo "error $celsius $&error_held" >> dc_points.txt
   if $celsius = 27
     echo "calibrated 27 $&held" >> dc_points.txt
   end

@@ -61,6 +61,15 @@ def supply_rejection_db(curve, span=SUPPLY_V):
     return 20 * math.log10((span[1] - span[0]) / change)
 
 
+def drift_mv(curve, span=SPAN_C):
+    """Peak-to-peak change of the held code's input error over the span, in mV."""
+    temps = [t for t, _ in curve]
+    if min(temps) > span[0] or max(temps) < span[1]:
+        raise MeasureError(f"the input error covers {min(temps):g} to {max(temps):g} C, not {span[0]:g} to {span[1]:g} C")
+    inside = [v for t, v in curve if span[0] <= t <= span[1]]
+    return (max(inside) - min(inside)) * 1e3
+
+
 def curve(points, kind):
     values = points.get(kind)
     if not values:
@@ -86,6 +95,7 @@ def figures(points):
         "residual_mv": abs(single(points, "residual")) * 1e3,
         "code": single(points, "code"),
         "tc_ppm": box_tc_ppm(curve(points, "temp")),
+        "trim_drift_mv": drift_mv(curve(points, "error")),
         "psrr_db": supply_rejection_db(curve(points, "supply")),
     }
 

@@ -17,10 +17,14 @@ def parabola(t, top=1.0, bow_mv=2.0):
     return top - bow_mv * 1e-3 * ((t - 50.0) / 90.0) ** 2
 
 
-def write_points(folder, temp_curve, supply_curve, raw=0.98, calibrated=1.001, residual=-0.2e-3, code=33, done=1.8):
+def write_points(folder, temp_curve, supply_curve, raw=0.98, calibrated=1.001, residual=-0.2e-3, code=33, done=1.8,
+                 error_curve=None):
     lines = [f"raw 27 {raw}", f"calibrated 27 {calibrated}", f"residual 27 {residual}", f"code 27 {code}", f"done_level 27 {done}"]
     lines += [f"temp {t} {v:.9f}" for t, v in temp_curve]
     lines += [f"supply {s} {v:.9f}" for s, v in supply_curve]
+    if error_curve is None:
+        error_curve = [(t, 1e-4 + 2e-6 * (t - 27)) for t in TEMPS]
+    lines += [f"error {t} {v:.9g}" for t, v in error_curve]
     path = Path(folder) / "dc_points.txt"
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -76,6 +80,20 @@ def test_script_prints_figures(tmp_path):
     assert float(values["vref27_raw_v"]) == pytest.approx(0.98)
     assert float(values["vref27_v"]) == pytest.approx(1.001)
     assert math.isclose(float(values["tc_ppm"]), 12.12, abs_tol=0.05)
+    assert float(values["trim_drift_mv"]) == pytest.approx(0.33)
+
+
+def test_drift_needs_the_whole_range():
+    with pytest.raises(dc_measure.MeasureError):
+        dc_measure.drift_mv([(t, 0.0) for t in TEMPS if t < 110])
+
+
+def test_script_fails_without_input_error_points(tmp_path):
+    path = write_points(tmp_path, [(t, parabola(t)) for t in TEMPS], [(1.62, 1.0), (1.98, 1.00036)])
+    path.write_text("\n".join(line for line in path.read_text().splitlines() if not line.startswith("error")) + "\n")
+    result = subprocess.run([sys.executable, str(SCRIPT)], env={"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "error" in result.stderr
 
 
 def test_script_fails_on_missing_file(tmp_path):
