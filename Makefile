@@ -88,13 +88,11 @@ crossings: build
 # DATASHEET PLOTS
 # From the single-corner runs of the dc and powerup testbenches; needs matplotlib.
 plots:
-	for corner in tt ss_cold ff_hot; do \
+	for corner in tt ss_cold ss_hot ff_hot fs_hot; do \
 	  signoff sim signoff/eurvane.toml dc --corner $$corner --samples 0 --out build/signoff/dc_$$corner || exit 1; \
 	done
 	signoff sim signoff/eurvane.toml powerup --corner tt --at tramp=10u --out build/signoff/pu_tt
-	$(PYTHON) scripts/plot_datasheet.py --dc tt build/signoff/dc_tt/spec/dc/tt \
-	  --dc "ss (ss_cold, ss_hot)" build/signoff/dc_ss_cold/spec/dc/ss_cold \
-	  --dc ff_hot build/signoff/dc_ff_hot/spec/dc/ff_hot \
+	$(PYTHON) scripts/plot_datasheet.py $(foreach corner,tt ss_cold ss_hot ff_hot fs_hot,--dc $(corner) build/signoff/dc_$(corner)/spec/dc/$(corner)) \
 	  --powerup build/signoff/pu_tt/spec/powerup/tt_tramp_10u --out doc
 
 # TESTS

@@ -38,7 +38,7 @@ def plot_temperature(runs, output):
         axes.plot(curve[:, 0], curve[:, 1], marker="o", markersize=3, label=label)
     axes.set_xlabel("Temperature (C)")
     axes.set_ylabel("VREF (V)")
-    finish(figure, axes, "VREF after calibration at 27 C (schematic)", output)
+    finish(figure, axes, "VREF, code searched at the corner temperature (extracted core)", output)
 
 
 def plot_powerup(folder, output):
@@ -50,7 +50,7 @@ def plot_powerup(folder, output):
     axes.plot(time_us, data["cal_done"], label="CAL_DONE", linestyle="--")
     axes.set_xlabel("Time (us)")
     axes.set_ylabel("V")
-    finish(figure, axes, "Power-up and calibration, tt, 10 us ramp (schematic)", output)
+    finish(figure, axes, "Power-up and calibration, tt, 10 us ramp (extracted core)", output)
 
 
 def main():

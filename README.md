@@ -36,43 +36,60 @@ through a 6-bit current trim at every power-up.
 
 ## Results
 
-The table is `spec/table.md` of the CI run (`bash .ci/run` in a clean clone of commit 356d732,
-with an empty HOME, on 8 cores), whose verdict was `SIGNOFF OPEN`. Every figure
-is simulated on the schematics, since no block was drawn at that commit. The last six locked rows have no
-testbench yet (the Verilog-A model, the controller's bench around it, its reset test and
-its flow), and they stand in `signoff/pending` with the other open items. Rows marked
-stretch gate nothing.
+The table is `spec/table.md` of the CI run (`bash .ci/run` in a clean clone of commit c723f8f,
+with an empty HOME, on 8 cores), whose verdict was `SIGNOFF OPEN`. The drawn core
+(eurvane_ptat, eurvane_ptat_amp, eurvane_nl and eurvane_r13) is simulated from its
+extracted netlist with wiring capacitance, and the other blocks from their schematics, so
+signoff labels every whole-circuit figure "on the schematic"; the pair row runs on the
+drawn eurvane_ptat alone. Each drawn leaf passed its own configuration (DRC, LVS and its
+row) in the same run. The six rows with no figure have no testbench yet (the Verilog-A
+model, the controller's bench around it, its reset test and its flow), and they stand in
+`signoff/pending` with the other open items. Rows marked stretch gate nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| VREF after power-up and calibration, typical | at least 0.97, at most 1.03 | 0.99709 | V | tt tramp=100u | 0.99709 | 0.99835 | met on the schematic |
-| VREF after power-up and calibration | at least 0.97, at most 1.03 | 1.0061 | V | ss_hot tramp=10u | 0.99709 | 1.0061 | met on the schematic |
-| VREF within 0.2% after VDD crosses 1.62 V, typical | at most 150 | 65.332 | us | tt tramp=100u | 65.034 | 65.332 | met on the schematic |
-| VREF within 0.2% after VDD crosses 1.62 V | at most 150 | 65.606 | us | ss_hot tramp=10u | 64.845 | 65.606 | met on the schematic |
-| supply current at 1.8 V and 27 C | at most 80 | 26.283 | uA | tt tramp=10u | 26.222 | 26.283 | met on the schematic |
-| box-method TC, -40 to 125 C, after calibration | at most 50 | 26.233 | ppm/C | ff_hot | 17.323 | 26.233 | met on the schematic |
-| box-method TC at typical (stretch) | at most 12 | 17.323 | ppm/C | tt | 17.323 | 17.323 | missed on the schematic (stretch) |
-| VREF at 27 C after calibration | at least 0.97, at most 1.03 | 1.0048 | V | ss_cold | 0.99757 | 1.0048 | met on the schematic |
-| DC supply rejection, 1.62 to 1.98 V | at least 46 | 48.715 | dB | ss_cold | 48.715 | 58.062 | met on the schematic |
-| 3-sigma VREF spread at 27 C after calibration (sigma/mean at most 2%/3) | at most 0.0066667 | 0.0051937 |  | tt, sigma/mean of 30 samples | 0.0051937 | 0.0051937 | met on the schematic |
-| VREF spread at 27 C before calibration (sigma/mean, printed) | no limit | 0.01856 |  | tt, sigma/mean of 30 samples | 0.01856 | 0.01856 | measured on the schematic (stretch) |
-| PTAT amplifier input error after calibration (stretch) | at most 0.5 | 0.51014 | mV | tt sample 29 | 0.020566 | 0.51014 | missed on the schematic (stretch) |
-| PTAT loop phase margin | at least 50 | 64.983 | deg | ss_hot | 64.983 | 70.578 | met on the schematic |
-| nonlinear loop phase margin | at least 50 | 81.941 | deg | ff_hot | 81.941 | 85.989 | met on the schematic |
-| CTAT loop phase margin | at least 50 | 68.623 | deg | ss_cold | 68.623 | 71.309 | met on the schematic |
-| output noise 0.1 to 10 Hz, estimated from .noise (printed) | no limit | 4941.4 | uVrms | tt | 4941.4 | 4941.4 | measured on the schematic (stretch) |
+| VREF after power-up and calibration, typical | at least 0.97, at most 1.03 | 0.99764 | V | tt tramp=10u | 0.99764 | 0.99974 | met on the schematic |
+| VREF after power-up and calibration | at least 0.97, at most 1.03 | 1.0121 | V | fs_hot tramp=10u | 0.9976 | 1.0121 | met on the schematic |
+| VREF within 0.2% after VDD crosses 1.62 V, typical | at most 150 | 71.124 | us | tt tramp=100u | 70.645 | 71.124 | met on the schematic |
+| VREF within 0.2% after VDD crosses 1.62 V | at most 150 | 72.927 | us | fs_hot tramp=100u | 70.493 | 72.927 | met on the schematic |
+| supply current at 1.8 V and 27 C | at most 80 | 26.723 | uA | tt tramp=10u | 26.233 | 26.723 | met on the schematic |
+| box-method TC, -40 to 125 C, after calibration | at most 50 | 25.81 | ppm/C | ff_hot | 15.131 | 25.81 | met on the schematic |
+| box-method TC at typical (stretch) | at most 12 | 15.131 | ppm/C | tt | 15.131 | 15.131 | missed on the schematic (stretch) |
+| VREF at 27 C after calibration | at least 0.97, at most 1.03 | 0.9907 | V | ff_hot | 0.9907 | 1.0043 | met on the schematic |
+| DC supply rejection, 1.62 to 1.98 V | at least 46 | 49.188 | dB | ss_cold | 49.188 | 59.085 | met on the schematic |
+| 3-sigma VREF spread at 27 C after calibration (sigma/mean at most 2%/3) | at most 0.0066667 | 0.0045785 |  | tt, sigma/mean of 30 samples | 0.0045785 | 0.0045785 | met on the schematic |
+| VREF spread at 27 C before calibration (sigma/mean, printed) | no limit | 0.005154 |  | tt, sigma/mean of 30 samples | 0.005154 | 0.005154 | measured on the schematic (stretch) |
+| PTAT amplifier input error after calibration (stretch) | at most 0.5 | 0.26618 | mV | tt sample 22 | 0.0064572 | 0.26618 | met on the schematic (stretch) |
+| PTAT loop phase margin | at least 50 | 57.893 | deg | ss_hot | 57.893 | 64.934 | met on the schematic |
+| nonlinear loop phase margin | at least 50 | 82.142 | deg | ff_hot | 82.142 | 86.097 | met on the schematic |
+| CTAT loop phase margin | at least 50 | 67.339 | deg | ss_cold | 67.339 | 71.783 | met on the schematic |
+| output noise 0.1 to 10 Hz, estimated from .noise (printed) | no limit | 30.264 | uVrms | tt | 30.264 | 30.264 | measured on the schematic (stretch) |
 | Verilog-A VREF(T) against the transistors, -40 to 125 C | at most 2 |  | mV |  |  |  | not measured |
 | controller self-checking bench around the model: failures | at most 0 |  |  |  |  |  | not measured |
 | Icarus reset test: unknown outputs | at most 0 |  |  |  |  |  | not measured |
 | worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | routing violations after detailed route | at most 0 |  |  |  |  |  | not measured |
-| latched code after release against the searched code, with a 10 mV input shift | at least 0, at most 0 | 0 | LSB | tt tramp=10u | 0 | 0 | met on the schematic |
-| VREF while PGOOD is low after a fall during the search, against VREF before the search | at least -1, at most 1 | 0.0048 | mV | tt | 0.0048 | 0.0048 | met on the schematic |
+| latched code after release against the searched code, with an input shift of about 9 mV | at least 0, at most 0 | 0 | LSB | tt tramp=10u | 0 | 0 | met on the schematic |
+| VREF while PGOOD is low after a fall during the search, against VREF before the search | at least -1, at most 1 | 0.001 | mV | tt | 0.001 | 0.001 | met on the schematic |
 | calibration completes again after PGOOD returns | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | latched code after the second search against the searched code | at least 0, at most 0 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| PTAT amplifier input error per trim code, codes 16 to 48, closed loop | at least 0.45, at most 0.55 | 0.52006 | mV | tt | 0.52006 | 0.52006 | met on the schematic |
-| PTAT amplifier input error at code 63, closed loop (printed) | no limit | 75.728 | mV | tt | 75.728 | 75.728 | measured on the schematic (stretch) |
+| PTAT amplifier input error per trim code, codes 16 to 48, closed loop | at least 0.45, at most 0.55 | 0.54273 | mV | tt | 0.54273 | 0.54273 | met on the schematic |
+| trim step at -40 C against 27 C, codes 16 to 48, closed loop | at least 0.97, at most 1.03 | 0.9747 |  | ff_hot | 0.9747 | 0.99385 | met on the schematic |
+| trim step at 125 C against 27 C, codes 16 to 48, closed loop | at least 0.97, at most 1.03 | 1.017 |  | fs_hot | 0.99559 | 1.017 | met on the schematic |
+| PTAT amplifier input error at code 0 from the low-current state, worst of -40, 27 and 125 C | at most -16 | -16.116 | mV | ss_cold | -17.27 | -16.116 | met on the schematic |
+| PTAT amplifier input error at code 63 from the low-current state, worst of -40, 27 and 125 C | at least 15.5 | 15.744 | mV | ss_cold | 15.744 | 17.194 | met on the schematic |
+| drift of the input error at code 32 over -40, 27 and 125 C | at most 0.2 | 0.085474 | mV | fs_hot | 0.004336 | 0.085474 | met on the schematic |
+| PTAT amplifier input offset at code 32, closed loop, sigma over mismatch samples (3 sigma at most 3.5 mV) | at most 1.1667 | 0.59572 | mV | tt, sigma of 30 samples | 0.59572 | 0.59572 | met on the schematic |
+| box-method TC after calibration at the power-up temperature, every mismatch sample | at most 50 | 49.319 | ppm/C | tt sample 4 | 12.456 | 49.319 | met on the schematic |
+| PTAT amplifier input error on the searched code, peak to peak over -40 to 125 C, every mismatch sample | at most 0.7 | 0.23538 | mV | tt sample 21 | 0.011054 | 0.23538 | met on the schematic |
+| VGS difference of the subthreshold pair at its bias, sigma over mismatch samples | at most 0.5 | 0.30297 | mV | tt, sigma of 30 samples | 0.30297 | 0.30297 | met |
+| searched code against the centred code 37, input half an LSB from both boundaries | at least 0, at most 0 | 0 | LSB | tt | 0 | 0 | met on the schematic |
+| input error at code 37 after the centring shift, in LSB (the decision row's premise) | at least -0.1, at most 0.1 | 0.04703 | LSB | ss_cold | 0.026797 | 0.04703 | met on the schematic |
+| CTAT loop released with its drivers off and R2 empty: time until the R2 current stays within 1% of VEB/R2 | at most 5 | 3.4191 | us | ss_hot | 2.3938 | 3.4191 | met on the schematic |
+| nonlinear loop released with M8 and its follower off: R3 current after 30 us against the operating point | at least 0.99, at most 1.01 | 1 |  | tt | 1 | 1 | met on the schematic |
+| noise bench: operating-point quantities outside the loops' one state (VREF, PTAT unit, R2 drivers, nonlinear current, CTAT pair balance) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| stability bench: operating-point quantities outside the loops' one state, over its six ac runs | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
 ## Tools
 

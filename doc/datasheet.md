@@ -2,9 +2,11 @@
 
 Eurvane is a curvature-compensated current-mode bandgap reference for SKY130. It delivers
 1.000 V from a 1.62 to 1.98 V supply over -40 to 125 C and nulls its PTAT amplifier's
-offset with a 6-bit trim at every power-up. Every figure below is simulated in ngspice
-on the schematics, with junction areas and estimated wire loads; no block is drawn yet,
-so no figure comes from an extracted layout, and the Verilog-A model does not exist yet.
+offset with a 6-bit trim at every power-up. Every figure below is simulated in ngspice.
+The drawn core (the PTAT generator, its amplifier, the nonlinear generator and the R1 and
+R3 array) is simulated from its extracted netlist with wiring capacitance, and the other
+blocks from their schematics with junction areas and estimated wire loads. The Verilog-A
+model does not exist yet, so no figure comes from it.
 
 ## Functions
 
@@ -52,8 +54,8 @@ Performance.
 
 ## Power-good
 
-Before calibration VREF spreads by about 5.6% (3 sigma, from the 1.86% sigma/mean of the raw
-VREF in the Performance table). A
+Before calibration VREF spreads by about 1.5% (3 sigma, from the 0.52% sigma/mean of the
+raw VREF in the Performance table); the first circuit spread by 5.6%. A
 brown-out comparator referred to the untrimmed VREF can therefore hold PGOOD low near
 1.62 V, and calibration would never start. PGOOD must come from a detector whose
 threshold holds with the untrimmed VREF, or from a supply monitor of its own.
@@ -75,32 +77,42 @@ returns to the latched code and a trial code is never kept.
 
 ## Performance
 
-All figures are from the schematic. Limits are the specification's. The runs are the CI run
-of commit 75fce0e (`bash .ci/run` in a clean clone) unless a row names another.
+Limits are the specification's. The runs are the CI run of commit c723f8f (`bash .ci/run`
+in a clean clone, 24.8 minutes on 8 cores) unless a row names another. The corners are tt,
+ss_cold, ss_hot, ff_hot and fs_hot, and every part calibrates at its corner's temperature.
 
 | Parameter | Condition | Value | Limit | Source |
 |---|---|---|---|---|
-| VREF after power-up and calibration | tt, ss_cold, ss_hot, ff_hot; 10 and 100 us ramps; 10 mV input shift | 0.9971 to 1.0061 V | 0.97 to 1.03 V | powerup testbench |
-| Settling to 0.2% after VDD crosses 1.62 V | same | 64.8 to 65.6 us | at most 150 us | powerup testbench |
-| Supply current | tt, 1.8 V, 27 C | 26.3 uA | at most 80 uA | powerup testbench |
-| VREF at 27 C after calibration | every corner | 0.9976 to 1.0048 V | 0.97 to 1.03 V | dc testbench |
-| Box TC, -40 to 125 C | tt / ss / ff_hot | 17.3 / 23.9 / 26.2 ppm/C | at most 50 (12 at tt, stretch) | dc testbench |
-| DC supply rejection, 1.62 to 1.98 V | worst corner (ss_cold) | 48.7 dB | at least 46 dB | dc testbench |
-| VREF spread at 27 C, sigma/mean | tt, 30 mismatch samples, before / after calibration | 1.86% / 0.52% (3 sigma 1.56%) | 3 sigma within 2% after calibration | dc testbench |
-| Amplifier input error after calibration | tt, 30 samples | 0.021 to 0.510 mV | 0.5 mV (stretch) | dc testbench |
-| Phase margin, PTAT / CTAT / nonlinear loop | every corner | 65.0 / 68.6 / 81.9 degrees at least | at least 50 degrees | stability testbench |
-| Output noise 0.1 to 10 Hz | tt | 4.9 mVrms, an estimate from .noise; far above what the dominant devices suggest and not explained yet | printed | noise testbench |
+| VREF after power-up and calibration | five corners, 10 and 100 us ramps, input shifted by about 9 mV | 0.9976 to 1.0121 V | 0.97 to 1.03 V | powerup testbench |
+| Settling to 0.2% after VDD crosses 1.62 V | same | 70.5 to 72.9 us | at most 150 us | powerup testbench |
+| Supply current | tt, 1.8 V, 27 C | 26.2 to 26.7 uA (includes the testbench's 0.3 uA shift current) | at most 80 uA | powerup testbench |
+| VREF at 27 C after calibration | every corner | 0.9907 to 1.0043 V | 0.97 to 1.03 V | dc testbench |
+| Box TC, -40 to 125 C | tt / ss_cold / ss_hot / ff_hot / fs_hot | 15.1 / 17.3 / 17.3 / 25.8 / 16.7 ppm/C | at most 50 (12 at tt, stretch) | dc testbench |
+| Box TC, every mismatch sample | tt, 30 samples | 12.5 to 49.3 ppm/C | at most 50 | dc testbench |
+| Drift of the trimmed input error, -40 to 125 C | tt, 30 samples | 0.011 to 0.235 mV peak to peak | 0.7 mV (own budget) | dc testbench |
+| DC supply rejection, 1.62 to 1.98 V | worst corner (ss_cold) | 49.2 dB | at least 46 dB | dc testbench |
+| VREF spread at 27 C, sigma/mean | tt, 30 samples, before / after calibration | 0.52% / 0.46% (3 sigma 1.37%) | 3 sigma within 2% after calibration | dc testbench |
+| Amplifier input error after calibration | tt, 30 samples | 0.006 to 0.266 mV | 0.5 mV (stretch) | dc testbench |
+| Amplifier input offset | tt, 30 samples | 0.596 mV sigma | 3 sigma within 3.5 mV (own budget) | offset testbench |
+| Phase margin, PTAT / CTAT / nonlinear loop | every corner | 57.9 / 67.3 / 82.1 degrees at least | at least 50 degrees | stability testbench |
+| Output noise 0.1 to 10 Hz | tt | 30.3 uVrms, an estimate from .noise | printed | noise testbench |
+
+The worst sample of the TC row (sample 4, code 36) rises by 8 mV from -40 to 125 C while its
+trimmed input error drifts only 0.12 mV, so its slope comes from mismatch that the trim
+does not reach (the summing weights and the subthreshold pair), not from the trim.
 
 ![VREF over temperature](vref_temperature.png)
 
-VREF over temperature with the searched code held (dc testbench, `make plots`, commit
-75fce0e). ss_cold and ss_hot share the curve, since both calibrate at 27 C at 1.62 V.
+VREF over temperature on the code searched at each corner's temperature (dc testbench
+runs of the CI run of commit c723f8f, plotted by `scripts/plot_datasheet.py`). ss_cold and
+ss_hot lie on one curve, since both run at 1.62 V with high resistors and both searched
+code 34.
 
 ![Power-up at tt](powerup_tt.png)
 
-Power-up at tt with a 10 us ramp (powerup testbench, `make plots`, commit 75fce0e). VREF
-first settles about 50 mV low, because the testbench shifts one amplifier input by 10 mV,
-and moves to its calibrated value when CAL falls.
+Power-up at tt with a 10 us ramp (powerup testbench run of the same CI run). VREF first
+settles about 50 mV high, because the testbench shifts the amplifier's input by about
+9 mV, and moves to its calibrated value when CAL falls.
 
 ## Area
 

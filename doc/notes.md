@@ -225,23 +225,26 @@ Attempt 5 is the design (`signoff sim signoff/eurvane.toml dc --corner C --sampl
 
 ## Run times
 
-Wall times of single runs in the CI run (commit 75fce0e, `bash .ci/run` in a clean clone,
-eight runs at a time on 8 cores), from the run folder's netlist to its last log line:
+Wall times of single runs in the CI run of commit c723f8f (`bash .ci/run` in a clean
+clone, eight runs at a time on 8 cores), from the run folder's deck to its last log line:
 
-| Testbench | Corner | Wall time |
+| Testbench | Corners | Wall time a run |
 |---|---|---|
-| powerup, 10 us ramp | tt | 308 s |
-| powerup, 100 us ramp | tt | 342 s |
-| powerup, 100 us ramp | ss_cold | 382 s |
-| dc | tt | 189 s |
-| dc, one mismatch sample | tt | 234 s |
-| stability | tt | 10 s |
-| noise | tt | 14 s |
-| trim_sweep | tt | 29 s |
-| pgood_fall | tt | 222 s |
+| powerup, both ramps | five | 314 to 378 s |
+| pgood_fall | tt | 333 s |
+| dc | five | 147 to 179 s |
+| dc, one mismatch sample | tt, 30 samples | 159 s on average, 180 s at most |
+| decision | five | 90 to 105 s |
+| trim_sweep | five | 51 to 59 s |
+| noise | tt | 22 s |
+| stability, loop_start | five | 7 to 11 s |
+| offset, pair | tt, 30 samples | 6 s and 1 s at most |
 
-The whole CI run took 21.6 minutes (149 CPU minutes), of which signoff's spec check was
-1261 s; the 30 mismatch samples of the dc testbench are the largest part.
+The whole CI run took 24.8 minutes and 175 CPU minutes, of which signoff's spec check on
+the whole circuit was 1416 s. The 30 dc samples (about 80 CPU minutes) and the ten
+power-up runs (about 57) are the largest parts. The search run of the dc testbench was
+cut from 100 to 80 us, 10 us after CAL_DONE; a larger maximum step did not shorten it,
+since the clock edges set the step (65 s either way in a scratch copy at fs_hot).
 
 ## One state per loop
 
@@ -330,3 +333,17 @@ The whole CI run took 21.6 minutes (149 CPU minutes), of which signoff's spec ch
 - signoff's LVS merges series resistors, so it compares the total length of R1 and of R3.
   The planted layout fault `tests/faults/eurvane_r13_layout_short.patch` shorts the first
   R1 unit with a met3 strap, which LVS catches (`signoff run signoff/eurvane_r13.toml`).
+
+## Margins
+
+Rows met with little to spare, from the CI run of commit c723f8f:
+
+- tc_samples: the worst of 30 samples is 49.3 ppm/C against 50 (sample 4, code 36); the
+  next is 38.1 ppm/C. Sample 4's VREF rises by 8 mV from -40 to 125 C while its trimmed
+  input error drifts 0.12 mV (row trim_drift), so the slope comes from mismatch that the
+  trim does not reach, the summing weights and the subthreshold pair. The 30 samples on
+  the schematic amplifier gave 34.95 ppm/C at most, with other draws, since the drawn
+  leaves split units into more devices.
+- trim_range at ss: -16.12 and +15.74 mV against -16 and +15.5 mV.
+- trim_step_temperature at ff_hot: 0.975 against 0.97 at -40 C.
+- vref27 at the sf crossing with high resistors: 0.9735 V against 0.97 V (`make crossings`).
