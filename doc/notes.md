@@ -226,7 +226,8 @@ Attempt 5 is the design (`signoff sim signoff/eurvane.toml dc --corner C --sampl
 ## Run times
 
 Wall times of single runs in the CI run of commit c723f8f (`bash .ci/run` in a clean
-clone, eight runs at a time on 8 cores), from the run folder's deck to its last log line:
+clone, eight runs at a time on 8 cores), from the run folder's deck to its last log line.
+Each run is one ngspice thread, so its wall time is about its CPU time.
 
 | Testbench | Corners | Wall time a run |
 |---|---|---|
@@ -336,14 +337,22 @@ since the clock edges set the step (65 s either way in a scratch copy at fs_hot)
 
 ## Margins
 
-Rows met with little to spare, from the CI run of commit c723f8f:
+We aimed at 6 dB of margin on every gating row. From the CI run of commit c723f8f, these
+rows have less, and none was improved further in this revision:
 
+- psrr: 49.2 dB at ss_cold against 46 dB, 3.2 dB over the limit (2.7 dB with the first
+  circuit). The root limit is the 0.91 V between VDD and pcas at ss -40 C 1.62 V, which
+  leaves the L=20 mirror units at the edge of saturation (see Supply rejection).
+- tc: 25.8 ppm/C at ff_hot against 50, 5.7 dB. The ff curve bends up above 80 C, the
+  curvature that the weights leave at that corner.
 - tc_samples: the worst of 30 samples is 49.3 ppm/C against 50 (sample 4, code 36); the
   next is 38.1 ppm/C. Sample 4's VREF rises by 8 mV from -40 to 125 C while its trimmed
   input error drifts 0.12 mV (row trim_drift), so the slope comes from mismatch that the
   trim does not reach, the summing weights and the subthreshold pair. The 30 samples on
   the schematic amplifier gave 34.95 ppm/C at most, with other draws, since the drawn
-  leaves split units into more devices.
+  leaves split units into more devices. Larger summing units would be the next step.
 - trim_range at ss: -16.12 and +15.74 mV against -16 and +15.5 mV.
 - trim_step_temperature at ff_hot: 0.975 against 0.97 at -40 C.
-- vref27 at the sf crossing with high resistors: 0.9735 V against 0.97 V (`make crossings`).
+- decision_centre, decision and latch rows are exact-code rows with no margin in dB.
+- vref27 at the sf crossing with high resistors: 0.9735 V against 0.97 V (`make crossings`,
+  outside the locked corners).
