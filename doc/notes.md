@@ -343,8 +343,9 @@ rows have less, and none was improved further in this revision:
 - psrr: 49.2 dB at ss_cold against 46 dB, 3.2 dB over the limit (2.7 dB with the first
   circuit). The root limit is the 0.91 V between VDD and pcas at ss -40 C 1.62 V, which
   leaves the L=20 mirror units at the edge of saturation (see Supply rejection).
-- tc: 25.8 ppm/C at ff_hot against 50, 5.7 dB. The ff curve bends up above 80 C, the
-  curvature that the weights leave at that corner.
+- tc: 25.8 ppm/C at ff_hot against 50, 5.7 dB. The ff curve has its minimum near 0 C and
+  rises by 4.2 mV to 125 C, 1.8 mV of it above 95 C, a slope and a hot upturn that the
+  weights fitted at tt leave at that corner.
 - tc_samples: the worst of 30 samples is 49.3 ppm/C against 50 (sample 4, code 36); the
   next is 38.1 ppm/C. Sample 4's VREF rises by 8 mV from -40 to 125 C while its trimmed
   input error drifts 0.12 mV (row trim_drift), so the slope comes from mismatch that the
