@@ -31,7 +31,8 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	@test -s $@
 
 # LAYOUT
-# Each drawn leaf is a Magic script that writes build/layout/CELL.gds. Magic exits 0
+# Each drawn leaf is a Magic script that writes build/layout/CELL.gds, with the
+# common shapes in layout/draw.tcl. Magic exits 0
 # on a script error, so the GDS is checked instead.
 DRAWN := eurvane_r13 eurvane_nl eurvane_ptat eurvane_ptat_amp
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -39,7 +40,7 @@ LAYOUTS := $(DRAWN:%=$(BUILD)/layout/%.gds)
 
 layout: $(LAYOUTS)
 
-$(BUILD)/layout/%.gds: layout/%.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(BUILD)/layout
 	rm -f $@
 	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/layout/$*.log 2>&1 < /dev/null
