@@ -52,7 +52,7 @@ print op2.v(drive) op3.v(drive)
 * servo could not hold drive at its target as 0 dB.
 let held_mv = 1000 * (abs(op2.v(drive) - op2.v(target)) + abs(op3.v(drive) - op3.v(target)))
 print held_mv
-if held_mv > 1
+if held_mv gt 1
   echo drive missed its target
   let gain_db = 0
 else

@@ -72,6 +72,16 @@ foreach celsius -40 27 125
         let error_now = -1e6
       end
     end
+    * an end code that did not start from the held low-current state proves nothing
+    if $step eq 0 or $step eq 63
+      if abs(vsg_start - $vsg_low) gt 5m
+        echo "code $step at $celsius C did not start from the low-current state"
+        let error_now = 1e6
+        if $step eq 63
+          let error_now = -1e6
+        end
+      end
+    end
     set error$step$tname = $&error_now
     if $step eq 32
       * The DAC's PTAT unit is read, because the drawn amplifier's devices are renumbered.

@@ -143,6 +143,11 @@ Attempt 5 is the design (`signoff sim signoff/eurvane.toml dc --corner C --sampl
   over temperature for code 63 hid. The flag now has the sign that fails its row. The
   start state was first the units' threshold plus 0.1 V, only about 6% of the current at
   125 C, where the start-up itself kicks at ff; it is now a third of the normal overdrive.
+- The end codes' rows would also have passed if the start state had not been held, since
+  the loop then starts in its normal state. The trim sweep now reads the units' VSG at the
+  start of each end-code run and fails both rows when it is more than 5 mV from the held
+  value. On a scratch copy with the hold switched off every end-code run printed that it
+  did not start from the low-current state, and the figures were +1e6 and -1e6 mV.
 
 ## Amplifier offset
 
