@@ -23,6 +23,10 @@ let vgs4 = v(a)
 * supply current beyond the bench's own, zero when the mirrors are off
 let mirror_off = -i(vsupply) - @ia[dc] - @ib[dc]
 print vgs4 mirror_off
+if abs(mirror_off) gt 1n
+  echo "the leaf's mirrors conduct, so the bench currents do not set the pair's bias"
+  let dvgs_mv = 1e6
+end
 print dvgs_mv
 .endc
 .end
