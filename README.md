@@ -36,8 +36,9 @@ through a 6-bit current trim at every power-up.
 
 ## Results
 
-The table is `spec/table.md` of the CI run (`bash .ci/run` in a clean clone of commit c723f8f,
-with an empty HOME, on 8 cores), whose verdict was `SIGNOFF OPEN`. The drawn core
+The table is `spec/table.md` of the CI run (`bash .ci/run` in a clean clone of commit c56176e,
+with an empty HOME, on 8 cores), whose verdict was `SIGNOFF OPEN`; the earlier CI run of c723f8f gave the same
+table. The drawn core
 (eurvane_ptat, eurvane_ptat_amp, eurvane_nl and eurvane_r13) is simulated from its
 extracted netlist with wiring capacitance, and the other blocks from their schematics, so
 signoff labels every whole-circuit figure "on the schematic"; the pair row runs on the
