@@ -6,12 +6,12 @@ BUILD := build
 LEAVES := eurvane_startup eurvane_ptat eurvane_ptat_amp eurvane_trim eurvane_ctat eurvane_nl eurvane_r13 eurvane_sum
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all build netlists schematics layout layout_plots weights crossings plots cosim test pytest signoff clean
+.PHONY: all build netlists schematics layout layout_plots weights crossings plots cosim model test pytest signoff clean
 
 all: build
 	signoff sim signoff/eurvane.toml powerup --corner tt
 
-build: netlists layout cosim
+build: netlists layout cosim model
 
 # SCHEMATICS
 # The leaf sheets are the source. Only the R1 and R3 array is typed out by a script,
@@ -71,6 +71,18 @@ $(COSIM_LIBRARY): $(COSIM_SOURCES)
 	@test -s $(COSIM_WORK)/.so || { cat $(COSIM_WORK)/vlnggen.log; exit 1; }
 	mv $(COSIM_WORK)/.so $@
 # COSIMULATION (end)
+
+# MODEL
+# OpenVAF exits 0 on some failed builds, so the library is checked instead.
+MODEL_LIBRARY := $(BUILD)/model/eurvane.osdi
+
+model: $(MODEL_LIBRARY)
+
+$(MODEL_LIBRARY): model/eurvane.va
+	@mkdir -p $(BUILD)/model
+	rm -f $@
+	openvaf $< -o $@
+	@test -s $@
 
 # WEIGHT FIT AND CROSSINGS
 # Outside CI: the weight terms at tt and the fit, and the corner crossings of
