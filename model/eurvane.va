@@ -14,14 +14,14 @@ module eurvane_model(VDD, VSS, VREF, SIGN, CAL, D5, D4, D3, D2, D1, D0);
   parameter real vg0 = 1.20;                      // VEB extrapolated to 0 K
   parameter real veb0 = 0.66;                     // VEB at tnom and the PTAT bias
   parameter real eta_eb = 3.5;                    // bow of VEB, in UT ln(T/Tnom)
+  parameter real n_eb = 1.0;                      // VEB per UT ln of its bias
   parameter real vx0 = 0.80;                      // VGS8 extrapolated to 0 K
   parameter real vgs0 = 0.40;                     // VGS8 at tnom and the PTAT bias
   parameter real eta_gs = 1.0;                    // bow of VGS8, in UT ln(T/Tnom)
   parameter real n8 = 1.4;                        // slope factor of M8, for its bias shift
   parameter real n0 = 1.30;                       // slope factor of the PTAT pair at tnom
   parameter real n1 = 0.0;                        // its change per kelvin
-  parameter real tc1 = 0.0;                       // R1 first-order coefficient, 1/K
-  parameter real tc2 = 0.0;                       // R1 second-order coefficient, 1/K^2
+  parameter real n2 = 0.0;                        // and per kelvin squared
 
   // AMPLIFIER AND TRIM
   parameter real vos = 0.0;                       // input error at code 32, V
@@ -29,10 +29,16 @@ module eurvane_model(VDD, VSS, VREF, SIGN, CAL, D5, D4, D3, D2, D1, D0);
   parameter real step = 0.5e-3;                   // input error per code at tnom, V
   parameter real step_tc = 0.0;                   // relative change of the step per kelvin
 
-  // SUMMING WEIGHTS (K R4 / R of each term)
+  // SUMMING WEIGHTS (K R4 / R of each term, and their drift)
   parameter real w_ctat = 0.469;
+  parameter real w_ctat_tc1 = 0.0;
+  parameter real w_ctat_tc2 = 0.0;
   parameter real w_nl = 0.560;
+  parameter real w_nl_tc1 = 0.0;
+  parameter real w_nl_tc2 = 0.0;
   parameter real w_ptat = 6.10;
+  parameter real w_ptat_tc1 = 0.0;
+  parameter real w_ptat_tc2 = 0.0;
 
   // SENSE AND LOOP DYNAMICS
   parameter real sense_width = 20e-6;             // input error that swings SIGN half-way, V
@@ -42,7 +48,7 @@ module eurvane_model(VDD, VSS, VREF, SIGN, CAL, D5, D4, D3, D2, D1, D0);
   parameter real node_cap = 1e-12;                // scale of the internal state nodes, F
 
   real tk, t0, ut, dt, supply, cal, code, slope, error, error_cal;
-  real ratio, vr1, bias_shift, veb, vgs8, target;
+  real ratio, vr1_zero, vr1, bias_shift, veb, vgs8, target;
 
   analog begin
     tk = $temperature;
@@ -67,15 +73,17 @@ module eurvane_model(VDD, VSS, VREF, SIGN, CAL, D5, D4, D3, D2, D1, D0);
     error_cal = error - 0.5 * slope * cal;
 
     // PTAT, CTAT AND NONLINEAR TERMS
-    // The pnp and M8 were fitted at an ideal PTAT bias, and are shifted by the
-    // ratio of the loop's own current (VR1 over a res_high_po R1) to that bias.
-    vr1 = (n0 + n1 * dt) * ut * ln(8) - error;
-    ratio = vr1 / ((n0 * `P_K * t0 / `P_Q * ln(8)) * (tk / t0))
-          / (1 + tc1 * dt + tc2 * dt * dt);
+    // The pnp and M8 were fitted on the PTAT current at code 32, and follow it as
+    // the trim moves VR1 away.
+    vr1_zero = (n0 + n1 * dt + n2 * dt * dt) * ut * ln(8) - vos - vos_tc * dt;
+    vr1 = vr1_zero - slope * (code - 32);
+    ratio = vr1 / vr1_zero;
     bias_shift = ut * ln(ratio);
-    veb = vg0 - (vg0 - veb0) * tk / t0 - eta_eb * ut * ln(tk / t0) + bias_shift;
+    veb = vg0 - (vg0 - veb0) * tk / t0 - eta_eb * ut * ln(tk / t0) + n_eb * bias_shift;
     vgs8 = vx0 - (vx0 - vgs0) * tk / t0 - eta_gs * ut * ln(tk / t0) + n8 * bias_shift;
-    target = w_ctat * veb + w_nl * vgs8 + w_ptat * vr1;
+    target = w_ctat * (1 + w_ctat_tc1 * dt + w_ctat_tc2 * dt * dt) * veb
+           + w_nl * (1 + w_nl_tc1 * dt + w_nl_tc2 * dt * dt) * vgs8
+           + w_ptat * (1 + w_ptat_tc1 * dt + w_ptat_tc2 * dt * dt) * vr1;
 
     // OUTPUTS
     // C1 holds the loop while CAL is high, so VREF keeps its value.

@@ -1,0 +1,354 @@
+#!/usr/bin/env python3
+"""Fit the Eurvane model to block simulations at one corner and compare it with the transistors."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMPS = (-40, -25, -10, 5, 20, 27, 35, 50, 65, 80, 95, 110, 125)
+TNOM = 27.0
+KELVIN = 273.15
+BOLTZMANN_OVER_Q = 8.617333262e-5
+I_FIT = 1e-6          # PTAT unit current of the block benches at TNOM
+BIAS_STEP = 1.1       # second bias of the pnp and M8, for their slope
+HELD_CODE = 32
+
+# Voltage windows of the one operating state, for every temperature and corner
+PLAUSIBLE = {
+    "vr1": (0.03, 0.12),
+    "error": (-0.01, 0.01),
+    "vbe": (0.3, 1.0),
+    "vgs8": (0.15, 0.8),
+    "w_ptat": (3.0, 12.0),
+    "w_ctat": (0.2, 1.0),
+    "w_nl": (0.2, 1.2),
+    "vbe_low": (0.3, 1.0),
+    "vbe_high": (0.3, 1.0),
+    "vgs8_low": (0.15, 0.8),
+    "vgs8_high": (0.15, 0.8),
+    "vref": (0.8, 1.2),
+}
+BLOCK_COLUMNS = ("temp", "vr1", "error", "vbe", "vgs8", "w_ptat", "w_ctat", "w_nl",
+                 "vbe_low", "vbe_high", "vgs8_low", "vgs8_high")
+
+
+class BenchError(Exception):
+    pass
+
+
+# DECKS
+BLOCKS_DECK = """Eurvane model parameters: the three generators and the summing mirror
+.include {header}
+.include {netlist}
+.param vdd={vdd}
+
+Vsupply vdd 0 dc {vdd}
+
+* PTAT CORE AT THE HELD CODE
+* The latches are held cleared, which is code 32, and the amplifier runs closed loop.
+xstart vdd 0 pg_ptat sense kick eurvane_startup
+xptat vdd 0 pg_ptat pcas a b s3 sense eurvane_ptat
+xamp vdd 0 a b pg_ptat pg_ptat pcas 0 vdd 0 vdd sign trim_p trim_n eurvane_ptat_amp
+xtrim vdd 0 0 0 0 0 0 0 0 0 vdd iref trim_p trim_n pg_ptat pcas eurvane_trim
+xres 0 s3 r3top eurvane_r13
+
+* CTAT AND NONLINEAR GENERATORS ON THE CORE'S BIAS
+xctat vdd 0 pg_ptat pcas pg_ctat pg_ctat eurvane_ctat
+xnl vdd 0 pg_ptat pcas r3top r3top pg_nl eurvane_nl
+
+* SUMMING MIRROR ON THE GENERATORS' GATES
+* Its unit copies sit close to saturation, so each copies its generator within
+* 0.3 to 0.5% only at the generators' own gate and drain voltages.
+xsum vdd 0 pg_ptat pg_ctat pg_nl pcas vref_sum iref eurvane_sum
+
+* PNP AND M8 AT TWO PTAT BIASES
+* Each bias is a unit under its cascode, as the generators' own copies are.
+xctat_low vdd 0 pg_low pcas ctat_low ctat_low eurvane_ctat
+xctat_high vdd 0 pg_high pcas ctat_high ctat_high eurvane_ctat
+xnl_low vdd 0 pg_low_n pcas xs_low xs_low pg_nl_low eurvane_nl
+xres_low 0 s3_low xs_low eurvane_r13
+xnl_high vdd 0 pg_high_n pcas xs_high xs_high pg_nl_high eurvane_nl
+xres_high 0 s3_high xs_high eurvane_r13
+Xunit_low unit_low pg_low vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=20 nf=1
+Xcas_low pg_low pcas unit_low vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1
+Bbias_low pg_low 0 i = {ifit} * (temper + 273.15) / 300.15
+Xunit_high unit_high pg_high vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=20 nf=1
+Xcas_high pg_high pcas unit_high vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1
+Bbias_high pg_high 0 i = {ifit} * {bias_step} * (temper + 273.15) / 300.15
+Xunit_low_n unit_low_n pg_low_n vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=20 nf=1
+Xcas_low_n pg_low_n pcas unit_low_n vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1
+Bbias_low_n pg_low_n 0 i = {ifit} * (temper + 273.15) / 300.15
+Xunit_high_n unit_high_n pg_high_n vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=20 nf=1
+Xcas_high_n pg_high_n pcas unit_high_n vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1
+Bbias_high_n pg_high_n 0 i = {ifit} * {bias_step} * (temper + 273.15) / 300.15
+
+.control
+set num_threads=1
+set numdgt=10
+shell rm -f blocks.txt
+echo "temp vr1 error vbe vgs8 w_ptat w_ctat w_nl vbe_low vbe_high vgs8_low vgs8_high" > blocks.txt
+foreach celsius {temps}
+  set temp=$celsius
+  op
+  let vr1 = v(s3)
+  let error = v(a) - v(b)
+  let vbe = v(xctat.r2top)
+  let vgs8 = v(r3top)
+  let copy_ctat = abs(@m.xsum.xm1.msky130_fd_pr__pfet_01v8_lvt[id])
+  let copy_nl = abs(@m.xsum.xm2.msky130_fd_pr__pfet_01v8_lvt[id])
+  let copy_ptat = abs(@m.xsum.xm3.msky130_fd_pr__pfet_01v8_lvt[id])
+  let per_amp = v(vref_sum) / (copy_ctat + copy_nl + copy_ptat)
+  let w_ptat = per_amp * copy_ptat / vr1
+  let w_ctat = per_amp * copy_ctat / vbe
+  let w_nl = per_amp * copy_nl / vgs8
+  let vbe_low = v(xctat_low.r2top)
+  let vbe_high = v(xctat_high.r2top)
+  let vgs8_low = v(xs_low)
+  let vgs8_high = v(xs_high)
+  echo "$celsius $&vr1 $&error $&vbe $&vgs8 $&w_ptat $&w_ctat $&w_nl $&vbe_low $&vbe_high $&vgs8_low $&vgs8_high" >> blocks.txt
+end
+.endc
+.end
+"""
+
+TRANSISTOR_DECK = """Eurvane VREF over temperature on the held code, transistors
+.include {header}
+.include {netlist}
+.include {top}
+.param vdd={vdd} code={code}
+
+Vsupply vdd 0 dc {vdd}
+Rpgood pgood 0 1k
+Rclock clock 0 1k
+Xdut vdd 0 vref pgood clock done trim5 trim4 trim3 trim2 trim1 trim0 eurvane
+Cload vref 0 2p
+.include {hold}
+
+.control
+set num_threads=1
+set numdgt=10
+shell rm -f transistors.txt
+echo "temp vref" > transistors.txt
+save vref
+foreach celsius {temps}
+  set temp=$celsius
+  tran 0.1u 2u
+  let vref_now = v(vref)[length(v(vref)) - 1]
+  echo "$celsius $&vref_now" >> transistors.txt
+end
+.endc
+.end
+"""
+
+MODEL_DECK = """Eurvane model over temperature on the held code
+.param vdd={vdd}
+
+Vsupply vdd 0 dc {vdd}
+Vcal cal 0 dc 0
+{bits}
+N1 vdd 0 vref sign cal d5 d4 d3 d2 d1 d0 reference
+.model reference eurvane_model {parameters}
+
+.control
+pre_osdi {osdi}
+set num_threads=1
+set numdgt=10
+shell rm -f model.txt
+echo "temp vref" > model.txt
+foreach celsius {temps}
+  set temp=$celsius
+  op
+  let vref_now = v(vref)
+  echo "$celsius $&vref_now" >> model.txt
+end
+.endc
+.end
+"""
+
+
+# TABLES
+def read_table(path, columns):
+    """Columns of a whitespace table with a header line, every temperature present."""
+    try:
+        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}")
+    if not lines or [name.lower() for name in lines[0]] != list(columns):
+        raise BenchError(f"{path} does not start with the header {' '.join(columns)}")
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(columns):
+            raise BenchError(f"{path} line {number} has {len(fields)} fields, expected {len(columns)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise BenchError(f"{path} line {number} is not numeric")
+    data = np.array(rows, dtype=float).reshape(-1, len(columns))
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path} holds a non-finite value")
+    if tuple(data[:, 0]) != tuple(float(t) for t in TEMPS):
+        raise BenchError(f"{path} does not hold exactly the temperatures {TEMPS}")
+    table = {name: data[:, index] for index, name in enumerate(columns)}
+    for name, values in table.items():
+        if name in PLAUSIBLE:
+            low, high = PLAUSIBLE[name]
+            if values.min() < low or values.max() > high:
+                raise BenchError(f"{path} {name} leaves {low:g} to {high:g}, outside the one operating state")
+    return table
+
+
+# FIT
+def thermal_voltage(celsius):
+    return BOLTZMANN_OVER_Q * (np.asarray(celsius, dtype=float) + KELVIN)
+
+
+def fit_junction(celsius, volts):
+    """v0, vnom and eta of V(T) = v0 - (v0 - vnom) T/Tnom - eta UT ln(T/Tnom)."""
+    kelvin = np.asarray(celsius, dtype=float) + KELVIN
+    ratio = kelvin / (TNOM + KELVIN)
+    basis = np.column_stack([1 - ratio, ratio, -thermal_voltage(celsius) * np.log(ratio)])
+    (v0, vnom, eta), *_ = np.linalg.lstsq(basis, volts, rcond=None)
+    return v0, vnom, eta
+
+
+def fit_polynomial(celsius, values, order):
+    """Coefficients in powers of (T - Tnom), lowest first."""
+    offset = np.asarray(celsius, dtype=float) - TNOM
+    return np.polynomial.polynomial.polyfit(offset, values, order)
+
+
+def fit_parameters(blocks):
+    """Model parameters from the block table, in the model's own names."""
+    temps = blocks["temp"]
+    ut = thermal_voltage(temps)
+    at_nom = list(temps).index(TNOM)
+
+    # PTAT pair and amplifier
+    slope_factor = (blocks["vr1"] + blocks["error"]) / (ut * np.log(8))
+    n0, n1, n2 = fit_polynomial(temps, slope_factor, 2)
+    vos, vos_tc = fit_polynomial(temps, blocks["error"], 1)
+
+    # pnp and M8 on the core's bias, and their slope against bias
+    vg0, veb0, eta_eb = fit_junction(temps, blocks["vbe"])
+    vx0, vgs0, eta_gs = fit_junction(temps, blocks["vgs8"])
+    log_step = ut[at_nom] * np.log(BIAS_STEP)
+    n_eb = (blocks["vbe_high"][at_nom] - blocks["vbe_low"][at_nom]) / log_step
+    n8 = (blocks["vgs8_high"][at_nom] - blocks["vgs8_low"][at_nom]) / log_step
+
+    parameters = {
+        "vg0": vg0, "veb0": veb0, "eta_eb": eta_eb, "n_eb": n_eb,
+        "vx0": vx0, "vgs0": vgs0, "eta_gs": eta_gs, "n8": n8,
+        "n0": n0, "n1": n1, "n2": n2,
+        "vos": vos, "vos_tc": vos_tc,
+    }
+
+    # weights, as each term's VREF over its own voltage
+    for term in ("ptat", "ctat", "nl"):
+        w0, w1, w2 = fit_polynomial(temps, blocks["w_" + term], 2)
+        parameters.update({f"w_{term}": w0, f"w_{term}_tc1": w1 / w0, f"w_{term}_tc2": w2 / w0})
+    return parameters
+
+
+def largest_error_mv(model, transistors):
+    """Largest |VREF model - VREF transistors| over the shared temperatures, in mV."""
+    if tuple(model["temp"]) != tuple(transistors["temp"]):
+        raise BenchError("the model and the transistors ran at different temperatures")
+    return float(np.max(np.abs(model["vref"] - transistors["vref"])) * 1e3)
+
+
+def box_tc_ppm(temps, vref):
+    room = float(np.interp(TNOM, temps, vref))
+    return float((vref.max() - vref.min()) / room / (temps[-1] - temps[0]) * 1e6)
+
+
+# RUNS
+def run_ngspice(deck, workdir):
+    path = Path(workdir) / deck[0]
+    path.write_text(deck[1])
+    log = Path(workdir) / (path.stem + ".log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    text = log.read_text()
+    if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|doAnalyses", text, re.M):
+        raise BenchError(f"ngspice failed on {path.name}, see {log}")
+
+
+def top_level(workdir):
+    """The top level with the cosimulation library's path filled in."""
+    for name in ("eurvane.spice", "eurvane_cal.spice"):
+        text = (ROOT / "spice" / name).read_text().replace("$ROOT", str(ROOT))
+        (Path(workdir) / name).write_text(text)
+    return Path(workdir) / "eurvane.spice"
+
+
+def code_bits(code):
+    lines = []
+    for bit in range(5, -1, -1):
+        level = "{vdd}" if (code >> bit) & 1 else "0"
+        lines.append(f"Vd{bit} d{bit} 0 dc {level}")
+    return "\n".join(lines)
+
+
+def model_parameters(parameters):
+    return " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--osdi", default=str(ROOT / "build/model/eurvane.osdi"))
+    args = parser.parse_args(argv)
+
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        workdir = os.environ["SIGNOFF_DIR"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        print(f"model: {missing} is not set", file=sys.stderr)
+        return 2
+    if not Path(args.osdi).is_file():
+        print(f"model: no compiled model at {args.osdi}", file=sys.stderr)
+        return 2
+
+    temps = " ".join(str(t) for t in TEMPS)
+    try:
+        run_ngspice(("blocks.sp", BLOCKS_DECK.format(
+            header=header, netlist=netlist, vdd=vdd, temps=temps, ifit=I_FIT, bias_step=BIAS_STEP)), workdir)
+        blocks = read_table(Path(workdir) / "blocks.txt", BLOCK_COLUMNS)
+        parameters = fit_parameters(blocks)
+        Path(workdir, "parameters.txt").write_text(
+            "".join(f"{name} {value:.9g}\n" for name, value in parameters.items()))
+
+        run_ngspice(("model.sp", MODEL_DECK.format(
+            vdd=vdd, bits=code_bits(HELD_CODE), parameters=model_parameters(parameters),
+            osdi=Path(args.osdi).resolve(), temps=temps)), workdir)
+        model = read_table(Path(workdir) / "model.txt", ("temp", "vref"))
+
+        run_ngspice(("transistors.sp", TRANSISTOR_DECK.format(
+            header=header, netlist=netlist, top=top_level(workdir), vdd=vdd, code=HELD_CODE,
+            hold=ROOT / "benches/trim_hold.inc", temps=temps)), workdir)
+        transistors = read_table(Path(workdir) / "transistors.txt", ("temp", "vref"))
+        error = largest_error_mv(model, transistors)
+    except BenchError as failure:
+        print(f"model: {failure}", file=sys.stderr)
+        return 1
+
+    with open(Path(workdir) / "comparison.txt", "w") as handle:
+        handle.write("temp vref_model vref_transistors\n")
+        for celsius, from_model, from_transistors in zip(TEMPS, model["vref"], transistors["vref"]):
+            handle.write(f"{celsius} {from_model:.6f} {from_transistors:.6f}\n")
+    print(f"error_mv = {error:.4f}")
+    print(f"model_tc_ppm = {box_tc_ppm(model['temp'], model['vref']):.3f}")
+    print(f"model_vref27_v = {float(np.interp(TNOM, model['temp'], model['vref'])):.5f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
