@@ -6,7 +6,7 @@ BUILD := build
 LEAVES := eurvane_startup eurvane_ptat eurvane_ptat_amp eurvane_trim eurvane_ctat eurvane_nl eurvane_r13 eurvane_sum
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all build netlists schematics layout layout_plots weights crossings plots cosim model test pytest signoff clean
+.PHONY: all build netlists schematics layout layout_plots flow_plot weights crossings plots cosim model test pytest signoff clean
 
 all: build
 	signoff sim signoff/eurvane.toml powerup --corner tt
@@ -52,6 +52,14 @@ layout_plots: layout
 	  PDK_ROOT=$(PDK_ROOT) klayout -zz -rd gds=$(BUILD)/layout/$$cell.gds -rd png=doc/$${cell}_layout.png \
 	    -r scripts/layout_png.py || exit 1; \
 	done
+
+# Picture of the routed controller for doc/, at a width that keeps the file small
+FLOW_GDS := $(BUILD)/flow/results/sky130hd/eurvane_cal/base/6_final.gds
+
+flow_plot:
+	bash flow/run_flow.sh
+	PDK_ROOT=$(PDK_ROOT) klayout -zz -rd gds=$(FLOW_GDS) -rd png=doc/eurvane_cal_layout.png -rd width=700 \
+	  -r scripts/layout_png.py
 
 # COSIMULATION (begin)
 COSIM_SOURCES := rtl/eurvane_cal_cosim.sv rtl/eurvane_cal.sv

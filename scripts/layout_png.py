@@ -3,7 +3,7 @@ import os
 import pya
 
 LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-WIDTH = 1200
+WIDTH = int(globals().get("width", 1200))
 
 view = pya.LayoutView()
 view.load_layout(gds, 0)
