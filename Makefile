@@ -6,12 +6,12 @@ BUILD := build
 LEAVES := eurvane_startup eurvane_ptat eurvane_ptat_amp eurvane_trim eurvane_ctat eurvane_nl eurvane_r13 eurvane_sum
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all build netlists schematics layout layout_plots weights crossings plots cosim model test pytest signoff clean
+.PHONY: all build netlists schematics layout layout_plots weights crossings plots cosim model reset_test calbench test pytest signoff clean
 
 all: build
 	signoff sim signoff/eurvane.toml powerup --corner tt
 
-build: netlists layout cosim model
+build: netlists layout cosim model reset_test
 
 # SCHEMATICS
 # The leaf sheets are the source. Only the R1 and R3 array is typed out by a script,
@@ -71,6 +71,21 @@ $(COSIM_LIBRARY): $(COSIM_SOURCES)
 	@test -s $(COSIM_WORK)/.so || { cat $(COSIM_WORK)/vlnggen.log; exit 1; }
 	mv $(COSIM_WORK)/.so $@
 # COSIMULATION (end)
+
+# RESET TEST
+# Icarus build of the controller's reset test, run by the reset bench with vvp.
+RESET_TEST := $(BUILD)/reset/eurvane_cal_reset.vvp
+
+reset_test: $(RESET_TEST)
+
+$(RESET_TEST): benches/eurvane_cal_reset.sv rtl/eurvane_cal.sv
+	@mkdir -p $(BUILD)/reset
+	iverilog -g2012 -Wall -Wno-timescale -o $@ $^
+
+# CALIBRATION BENCH
+# The controller around the model, outside signoff, with its runs in build/calbench.
+calbench: cosim model
+	$(PYTHON) scripts/calbench.py --out $(BUILD)/calbench
 
 # MODEL
 # OpenVAF exits 0 on some failed builds, so the library is checked instead.
