@@ -1,4 +1,4 @@
-// Reset test of eurvane_cal: PGOOD falls in every step of the sequence.
+// Reset test of the calibration controller in Icarus.
 `timescale 1ns / 1ps
 
 module eurvane_cal_reset;
