@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {CTAT CURRENT: VEB OF Q1 FORCED ACROSS R2 BY A FOLDED-CASCODE AMPLIFIER} -300 -1200 0 0 0.4 0.4 {}
+T {CTAT GENERATOR} -300 -1200 0 0 0.4 0.4 {}
 T {Q1 BIAS} -60 -1120 0 0 0.25 0.25 {}
 T {BIAS} 340 -1120 0 0 0.25 0.25 {}
 T {FOLDED CASCODE} 960 -1120 0 0 0.25 0.25 {}
@@ -234,9 +234,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {M10 M11: matched pair, M12 M13: matched,} 2050 -470 0 0 0.25 0.25 {}
-T {M14 M15: lvt cascodes, leave 0.2 V across M16} 2050 -450 0 0 0.25 0.25 {}
-T {M16 M17: wide-swing mirror, 32 um2 for matching} 2050 -430 0 0 0.25 0.25 {}
+T {M10 and M11 matched, M12 and M13 matched,} 2050 -470 0 0 0.25 0.25 {}
+T {M14 and M15 lvt cascodes leave 0.2 V across M16,} 2050 -450 0 0 0.25 0.25 {}
+T {M16 and M17 wide-swing mirror, 32 um2 for matching} 2050 -430 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -460 0 0 {name=M8
 L=4
 W=8
@@ -410,7 +410,7 @@ C {devices/capa.sym} 3820 -400 0 0 {name=Cw5
 m=1
 value=5f}
 C {devices/lab_pin.sym} 3800 -450 0 0 {name=l29 sig_type=std_logic lab=kick}
-T {R2 (65 UNITS): res_high_po W=1 L=20, the same unit as R1, R3 and R4, in rows of 13} -300 40 0 0 0.25 0.25 {}
+T {R2 (65 UNITS) of res_high_po W=1 L=20, the same unit as R1, R3 and R4, in rows of 13} -300 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=R2_1
 W=1
 L=20

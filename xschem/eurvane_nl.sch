@@ -11,7 +11,7 @@ C {devices/iopin.sym} -200 -100 0 0 {name=p4 lab=pcas}
 C {devices/iopin.sym} -200 40 0 0 {name=p5 lab=g8}
 C {devices/iopin.sym} 800 140 0 1 {name=p6 lab=xs}
 C {devices/iopin.sym} 800 -30 0 1 {name=p7 lab=pg_nl}
-T {NONLINEAR CURRENT: VGS8 OF A SUBTHRESHOLD DEVICE ACROSS R3} -200 -460 0 0 0.4 0.4 {}
+T {NONLINEAR GENERATOR} -200 -460 0 0 0.4 0.4 {}
 T {M8 BIAS} -200 -400 0 0 0.25 0.25 {}
 T {FOLLOWER AND DIODE} 360 -400 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=M1

@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {PTAT CORE: M4 (2 UNITS) AGAINST M3 (16 UNITS) OVER R1, CASCODE MIRRORS} -400 -760 0 0 0.4 0.4 {}
+T {PTAT CORE} -400 -760 0 0 0.4 0.4 {}
 T {CASCODE BIAS} -60 -680 0 0 0.25 0.25 {}
 T {SENSE COPY AND POLE} 340 -680 0 0 0.25 0.25 {}
 T {CORE} 580 -680 0 0 0.25 0.25 {}
-T {RING DUMMIES: each drawn as one whole centroid cell of two units, all terminals on VSS} 580 340 0 0 0.25 0.25 {}
+T {RING DUMMIES (each drawn as one whole centroid cell of two units, all terminals on VSS)} 580 340 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 -600 0 0 {name=p0 lab=VDD}
 C {devices/iopin.sym} -400 60 0 0 {name=p1 lab=VSS}
 C {devices/iopin.sym} -400 -540 0 0 {name=p2 lab=pg_ptat}
@@ -185,7 +185,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {M4: 2 units, sigma dVGS 0.38 mV} 560 -40 0 0 0.25 0.25 {}
+T {M4 is 2 units, sigma dVGS 0.38 mV} 560 -40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -180 0 0 {name=M3_1
 W=30
 L=1.5
@@ -410,7 +410,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {M3: 16 units, 8 times the M4 pair} 1000 -40 0 0 0.25 0.25 {}
+T {M3 is 16 units, 8 times M4} 1000 -40 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} 1080 -180 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1260 -180 0 1 {name=l4 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1440 -180 0 1 {name=l5 sig_type=std_logic lab=VSS}

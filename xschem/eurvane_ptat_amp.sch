@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {PTAT AMPLIFIER: FOLDED CASCODE ON A PFET_01V8_LVT PAIR, HOLD SWITCH AND SIGN INVERTER} -300 -1200 0 0 0.4 0.4 {}
+T {PTAT AMPLIFIER} -300 -1200 0 0 0.4 0.4 {}
 T {BIAS} -60 -1120 0 0 0.25 0.25 {}
 T {INPUT SWITCHES} 700 -1120 0 0 0.25 0.25 {}
 T {TAIL AND INPUT PAIR (4 + 4 UNITS, INTERLEAVED)} 1300 -1120 0 0 0.25 0.25 {}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {PTAT START-UP: KICK PULLS PG_PTAT LOW UNTIL THE SENSE DIODE CARRIES A PTAT COPY} -300 -760 0 0 0.4 0.4 {}
+T {PTAT START-UP} -300 -760 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -300 -620 0 0 {name=p0 lab=VDD}
 C {devices/iopin.sym} -300 -160 0 0 {name=p1 lab=VSS}
 C {devices/iopin.sym} 900 -560 0 1 {name=p2 lab=pg_ptat}
@@ -81,7 +81,7 @@ C {devices/lab_pin.sym} 80 -300 0 1 {name=l1 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 380 -500 0 1 {name=l2 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 380 -300 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 680 -300 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {Cw1, Cw2: wire load estimates} 60 -140 0 0 0.25 0.25 {}
+T {Cw1 and Cw2 are wire load estimates} 60 -140 0 0 0.25 0.25 {}
 N -300 -400 -60 -400 {lab=sense}
 N -60 -400 20 -400 {lab=sense}
 N 20 -400 160 -400 {lab=sense}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {SUM: K1 CTAT + K2 NONLINEAR + K3 PTAT CURRENTS INTO R4, AND THE TRIM REPLICA} -300 -1220 0 0 0.4 0.4 {}
+T {SUMMING MIRROR AND TRIM REPLICA} -300 -1220 0 0 0.4 0.4 {}
 T {SUMMING COPIES} -60 -1120 0 0 0.25 0.25 {}
 T {TRIM REPLICA} 940 -1120 0 0 0.25 0.25 {}
 T {WIRE LOAD ESTIMATES} 1900 -1120 0 0 0.25 0.25 {}
@@ -179,8 +179,8 @@ C {devices/lab_pin.sym} 1480 -900 0 1 {name=l14 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1480 -750 0 1 {name=l15 sig_type=std_logic lab=VDD}
 C {devices/lab_wire.sym} 1120 -830 0 0 {name=l16 sig_type=std_logic lab=reptop}
 T {K1 = 1 unit (M1), K3 = 1 unit (M3), K2 = 1 unit (M2)} -60 -1040 0 0 0.25 0.25 {}
-T {M4 M6: unit cascodes, DIBL like the K1 and K3 references} -40 -620 0 0 0.25 0.25 {}
-T {M5: same W/L as a unit cascode, L=4 for little DIBL} -40 -600 0 0 0.25 0.25 {}
+T {M4 and M6 are unit cascodes, DIBL like the K1 and K3 references} -40 -620 0 0 0.25 0.25 {}
+T {M5 has the W/L of a unit cascode, L=4 for little DIBL} -40 -600 0 0 0.25 0.25 {}
 T {replica of K1 K2 K3, one unit each} 960 -1040 0 0 0.25 0.25 {}
 T {cascodes match their sum cascodes} 960 -620 0 0 0.25 0.25 {}
 C {devices/capa.sym} 1940 -700 0 0 {name=Cw1
@@ -203,7 +203,7 @@ C {devices/capa.sym} 2420 -700 0 0 {name=Cw5
 m=1
 value=10f}
 C {devices/lab_pin.sym} 2400 -750 0 0 {name=l21 sig_type=std_logic lab=repnl}
-T {R4 (61 UNITS): res_high_po W=1 L=20, the same unit as R1, R2 and R3, in rows of 13} -300 -440 0 0 0.25 0.25 {}
+T {R4 (61 UNITS) of res_high_po W=1 L=20, the same unit as R1, R2 and R3, in rows of 13} -300 -440 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -280 0 0 {name=R4_1
 W=1
 L=20
