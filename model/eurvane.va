@@ -22,6 +22,8 @@ module eurvane_model(VDD, VSS, VREF, SIGN, CAL, D5, D4, D3, D2, D1, D0);
   parameter real n0 = 1.30;                       // slope factor of the PTAT pair at tnom
   parameter real n1 = 0.0;                        // its change per kelvin
   parameter real n2 = 0.0;                        // and per kelvin squared
+  parameter real dvgs_slope = 0.0;                // pair VGS difference per ln of its current, V
+  parameter real dvgs_slope_tc = 0.0;             // its change per kelvin, V/K
 
   // AMPLIFIER AND TRIM
   parameter real vos = 0.0;                       // input error at code 32, V
@@ -48,7 +50,8 @@ module eurvane_model(VDD, VSS, VREF, SIGN, CAL, D5, D4, D3, D2, D1, D0);
   parameter real node_cap = 1e-12;                // scale of the internal state nodes, F
 
   real tk, t0, ut, dt, supply, cal, code, slope, error, error_cal;
-  real ratio, vr1_zero, vr1, bias_shift, veb, vgs8, target;
+  real dvgs_zero, ratio, vr1_zero, vr1, bias_shift, veb, vgs8, target;
+  integer iteration;
 
   analog begin
     tk = $temperature;
@@ -73,10 +76,14 @@ module eurvane_model(VDD, VSS, VREF, SIGN, CAL, D5, D4, D3, D2, D1, D0);
     error_cal = error - 0.5 * slope * cal;
 
     // PTAT, CTAT AND NONLINEAR TERMS
-    // The pnp and M8 were fitted on the PTAT current at code 32, and follow it as
-    // the trim moves VR1 away.
-    vr1_zero = (n0 + n1 * dt + n2 * dt * dt) * ut * ln(8) - vos - vos_tc * dt;
-    vr1 = vr1_zero - slope * (code - 32);
+    // VR1 = dVGS(I) - error, with I = VR1/R1. The pair is in moderate inversion, so its
+    // VGS difference falls as the current rises, and a few fixed-point steps solve it.
+    // The pnp and M8 were fitted on the PTAT current at code 32 and follow that current.
+    dvgs_zero = (n0 + n1 * dt + n2 * dt * dt) * ut * ln(8);
+    vr1_zero = dvgs_zero - vos - vos_tc * dt;
+    vr1 = vr1_zero - (error - vos - vos_tc * dt);
+    for (iteration = 0; iteration < 6; iteration = iteration + 1)
+      vr1 = dvgs_zero + (dvgs_slope + dvgs_slope_tc * dt) * ln(max(vr1, 0.1 * vr1_zero) / vr1_zero) - error;
     ratio = vr1 / vr1_zero;
     bias_shift = ut * ln(ratio);
     veb = vg0 - (vg0 - veb0) * tk / t0 - eta_eb * ut * ln(tk / t0) + n_eb * bias_shift;

@@ -17,7 +17,8 @@ KELVIN = 273.15
 BOLTZMANN_OVER_Q = 8.617333262e-5
 I_FIT = 1e-6          # PTAT unit current of the block benches at TNOM
 BIAS_STEP = 1.1       # second bias of the pnp and M8, for their slope
-HELD_CODE = 32
+HELD_CODE = 32        # the trim's zero
+R4_UNITS = 61
 
 # Voltage windows of the one operating state, for every temperature and corner
 PLAUSIBLE = {
@@ -32,10 +33,12 @@ PLAUSIBLE = {
     "vbe_high": (0.3, 1.0),
     "vgs8_low": (0.15, 0.8),
     "vgs8_high": (0.15, 0.8),
+    "step": (0.3e-3, 0.8e-3),
+    "dvgs_slope": (-0.06, 0.02),
     "vref": (0.8, 1.2),
 }
 BLOCK_COLUMNS = ("temp", "vr1", "error", "vbe", "vgs8", "w_ptat", "w_ctat", "w_nl",
-                 "vbe_low", "vbe_high", "vgs8_low", "vgs8_high")
+                 "vbe_low", "vbe_high", "vgs8_low", "vgs8_high", "step", "dvgs_slope")
 
 
 class BenchError(Exception):
@@ -57,6 +60,14 @@ xptat vdd 0 pg_ptat pcas a b s3 sense eurvane_ptat
 xamp vdd 0 a b pg_ptat pg_ptat pcas 0 vdd 0 vdd sign trim_p trim_n eurvane_ptat_amp
 xtrim vdd 0 0 0 0 0 0 0 0 0 vdd iref trim_p trim_n pg_ptat pcas eurvane_trim
 xres 0 s3 r3top eurvane_r13
+
+* PTAT CORES AT CODES 16 AND 48, FOR THE TRIM STEP
+* Their DACs take their reference from 1 V over a string like R4, the same for
+* both, and their latches are held open on the code.
+Vr4 r4top 0 dc 1
+Vr4sense r4top r4_0 dc 0
+{r4_string}
+{step_cores}
 
 * CTAT AND NONLINEAR GENERATORS ON THE CORE'S BIAS
 xctat vdd 0 pg_ptat pcas pg_ctat pg_ctat eurvane_ctat
@@ -92,7 +103,7 @@ Bbias_high_n pg_high_n 0 i = {ifit} * {bias_step} * (temper + 273.15) / 300.15
 set num_threads=1
 set numdgt=10
 shell rm -f blocks.txt
-echo "temp vr1 error vbe vgs8 w_ptat w_ctat w_nl vbe_low vbe_high vgs8_low vgs8_high" > blocks.txt
+echo "temp vr1 error vbe vgs8 w_ptat w_ctat w_nl vbe_low vbe_high vgs8_low vgs8_high step dvgs_slope" > blocks.txt
 foreach celsius {temps}
   set temp=$celsius
   op
@@ -111,7 +122,9 @@ foreach celsius {temps}
   let vbe_high = v(xctat_high.r2top)
   let vgs8_low = v(xs_low)
   let vgs8_high = v(xs_high)
-  echo "$celsius $&vr1 $&error $&vbe $&vgs8 $&w_ptat $&w_ctat $&w_nl $&vbe_low $&vbe_high $&vgs8_low $&vgs8_high" >> blocks.txt
+  let step = (v(a_48) - v(b_48) - v(a_16) + v(b_16)) / 32
+  let dvgs_slope = (v(a_48) - v(b_48) + v(s3_48) - v(a_16) + v(b_16) - v(s3_16)) / ln(v(s3_48) / v(s3_16))
+  echo "$celsius $&vr1 $&error $&vbe $&vgs8 $&w_ptat $&w_ctat $&w_nl $&vbe_low $&vbe_high $&vgs8_low $&vgs8_high $&step $&dvgs_slope" >> blocks.txt
 end
 .endc
 .end
@@ -170,6 +183,27 @@ end
 .endc
 .end
 """
+
+
+def resistor_string(name, units):
+    """units of res_high_po W=1 L=20 in series from NAME_0 to ground."""
+    nodes = [f"{name}_{k}" for k in range(units)] + ["0"]
+    return "\n".join(f"XR{name}_{k} {nodes[k]} {nodes[k + 1]} 0 sky130_fd_pr__res_high_po W=1 L=20"
+                     for k in range(units))
+
+
+def step_core(code):
+    """A PTAT core whose latches are held open on code, so the DAC takes it in DC."""
+    bits = " ".join("vdd" if (code >> bit) & 1 else "0" for bit in range(5, -1, -1))
+    return "\n".join([
+        f"xstart_{code} vdd 0 pg_{code} sense_{code} kick_{code} eurvane_startup",
+        f"xptat_{code} vdd 0 pg_{code} pcas_{code} a_{code} b_{code} s3_{code} sense_{code} eurvane_ptat",
+        f"xamp_{code} vdd 0 a_{code} b_{code} pg_{code} pg_{code} pcas_{code} 0 vdd 0 vdd sign_{code} "
+        f"trim_p_{code} trim_n_{code} eurvane_ptat_amp",
+        f"xtrim_{code} vdd 0 {bits} 0 vdd 0 iref_{code} trim_p_{code} trim_n_{code} pg_{code} pcas_{code} eurvane_trim",
+        f"xres_{code} 0 s3_{code} r3_{code} eurvane_r13",
+        f"Firef_{code} 0 iref_{code} Vr4sense 1",
+    ])
 
 
 # TABLES
@@ -233,6 +267,8 @@ def fit_parameters(blocks):
     slope_factor = (blocks["vr1"] + blocks["error"]) / (ut * np.log(8))
     n0, n1, n2 = fit_polynomial(temps, slope_factor, 2)
     vos, vos_tc = fit_polynomial(temps, blocks["error"], 1)
+    step, step_slope = fit_polynomial(temps, blocks["step"], 1)
+    dvgs_slope, dvgs_slope_tc = fit_polynomial(temps, blocks["dvgs_slope"], 1)
 
     # pnp and M8 on the core's bias, and their slope against bias
     vg0, veb0, eta_eb = fit_junction(temps, blocks["vbe"])
@@ -246,6 +282,8 @@ def fit_parameters(blocks):
         "vx0": vx0, "vgs0": vgs0, "eta_gs": eta_gs, "n8": n8,
         "n0": n0, "n1": n1, "n2": n2,
         "vos": vos, "vos_tc": vos_tc,
+        "step": step, "step_tc": step_slope / step,
+        "dvgs_slope": dvgs_slope, "dvgs_slope_tc": dvgs_slope_tc,
     }
 
     # weights, as each term's VREF over its own voltage
@@ -253,6 +291,16 @@ def fit_parameters(blocks):
         w0, w1, w2 = fit_polynomial(temps, blocks["w_" + term], 2)
         parameters.update({f"w_{term}": w0, f"w_{term}_tc1": w1 / w0, f"w_{term}_tc2": w2 / w0})
     return parameters
+
+
+def best_code(parameters, celsius):
+    """The code a search at celsius keeps: the nearest to a zero input error, in range."""
+    offset = celsius - TNOM
+    error = parameters["vos"] + parameters["vos_tc"] * offset
+    step = parameters["step"] * (1 + parameters["step_tc"] * offset)
+    if step <= 0:
+        raise BenchError(f"the trim step {step:g} V is not positive")
+    return int(min(63, max(0, np.floor(HELD_CODE - error / step + 0.5))))
 
 
 def largest_error_mv(model, transistors):
@@ -310,7 +358,8 @@ def main(argv=None):
         netlist = os.environ["SIGNOFF_NETLIST"]
         workdir = os.environ["SIGNOFF_DIR"]
         vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
+        corner_temp = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as missing:
         print(f"model: {missing} is not set", file=sys.stderr)
         return 2
     if not Path(args.osdi).is_file():
@@ -320,19 +369,21 @@ def main(argv=None):
     temps = " ".join(str(t) for t in TEMPS)
     try:
         run_ngspice(("blocks.sp", BLOCKS_DECK.format(
-            header=header, netlist=netlist, vdd=vdd, temps=temps, ifit=I_FIT, bias_step=BIAS_STEP)), workdir)
+            header=header, netlist=netlist, vdd=vdd, temps=temps, ifit=I_FIT, bias_step=BIAS_STEP,
+            r4_string=resistor_string("r4", R4_UNITS), step_cores=step_core(16) + "\n" + step_core(48))), workdir)
         blocks = read_table(Path(workdir) / "blocks.txt", BLOCK_COLUMNS)
         parameters = fit_parameters(blocks)
+        code = best_code(parameters, corner_temp)
         Path(workdir, "parameters.txt").write_text(
             "".join(f"{name} {value:.9g}\n" for name, value in parameters.items()))
 
         run_ngspice(("model.sp", MODEL_DECK.format(
-            vdd=vdd, bits=code_bits(HELD_CODE), parameters=model_parameters(parameters),
+            vdd=vdd, bits=code_bits(code), parameters=model_parameters(parameters),
             osdi=Path(args.osdi).resolve(), temps=temps)), workdir)
         model = read_table(Path(workdir) / "model.txt", ("temp", "vref"))
 
         run_ngspice(("transistors.sp", TRANSISTOR_DECK.format(
-            header=header, netlist=netlist, top=top_level(workdir), vdd=vdd, code=HELD_CODE,
+            header=header, netlist=netlist, top=top_level(workdir), vdd=vdd, code=code,
             hold=ROOT / "benches/trim_hold.inc", temps=temps)), workdir)
         transistors = read_table(Path(workdir) / "transistors.txt", ("temp", "vref"))
         error = largest_error_mv(model, transistors)
@@ -344,9 +395,10 @@ def main(argv=None):
         handle.write("temp vref_model vref_transistors\n")
         for celsius, from_model, from_transistors in zip(TEMPS, model["vref"], transistors["vref"]):
             handle.write(f"{celsius} {from_model:.6f} {from_transistors:.6f}\n")
+    print(f"code = {code}")
     print(f"error_mv = {error:.4f}")
-    print(f"model_tc_ppm = {box_tc_ppm(model['temp'], model['vref']):.3f}")
-    print(f"model_vref27_v = {float(np.interp(TNOM, model['temp'], model['vref'])):.5f}")
+    print(f"tc_ppm = {box_tc_ppm(model['temp'], model['vref']):.3f}")
+    print(f"vref27_v = {float(np.interp(TNOM, model['temp'], model['vref'])):.5f}")
     return 0
 
 
