@@ -53,6 +53,8 @@ if op_misses gt 0
   let vn_uvrms = -1
 end
 echo "The 0.1 to 10 Hz figure is an estimate from .noise on the operating point."
+echo "ngspice has no periodic noise analysis. Once CAL is low the controller's outputs are static,"
+echo "so no switch of the analog path moves and the clock reaches only its receiver buffer."
 print vn_uvrms
 .endc
 .end
