@@ -6,7 +6,8 @@ specification and the plan. Each finding below was worked as a concrete case,
 and the plan was fixed before the schematics were drawn. A second reading of the
 plan added cases 13 to 15; they are checked against the first circuit. A second review
 was held after the first circuit landed, on its netlists, benches and waveforms, and
-added cases 16 to 26; the revised circuit answers them.
+added cases 16 to 26; the revised circuit answers them. Cases 27 to 30 were found
+while the model, the controller's testbenches and its flow were built.
 
 Severity is serious, moderate or minor. "Covered by" names the bench, row or run
 that shows the fix; a row name refers to ``signoff/eurvane.toml``.
@@ -53,7 +54,8 @@ that shows the fix; a row name refers to ``signoff/eurvane.toml``.
      - The DAC takes TRIM while CAL is high and the latches otherwise; LATCH is
        pulsed only at release with CAL still high; TRIM resets synchronously.
      - pgood_fall bench, rows pgood_fall_vref, pgood_fall_latch and
-       pgood_fall_recal at tt
+       pgood_fall_recal at tt; calbench with a PGOOD fall in every step of the
+       sequence, row logic_bench
    * - 5
      - One clock a bit: the amplifier output needs about 2 us to swing to the
        trip point on half an LSB, so the last bits are misread.
@@ -191,3 +193,23 @@ that shows the fix; a row name refers to ``signoff/eurvane.toml``.
      - checked, not a fault
      - The MSB is stored inverted, so a clear gives 100000.
      - powerup waveforms, read in the second review: VREF before release is 0.95 and 1.05 V with the opposite input shifts
+   * - 27
+     - A model with the summing weights taken from the unit counts (61/130, 61/109 and 61/10) was 5.9 mV off the transistors at tt. The summing copies sit at VDS 0.262 V against a Vdsat of 0.254 V and copy 0.2 to 0.5% low, and node B leaks 0.9% of the unit current at 125 C.
+     - moderate
+     - The model testbench runs the summing mirror on the generators' own gates and takes each weight, as a quadratic in temperature, from its copy's share of VREF. The copies' accuracy itself was left as it is, since it moves VREF by less than 0.5% and the TC rows hold.
+     - row model at every corner (at most 0.74 mV in the runs before CI)
+   * - 28
+     - The trim reaches VR1 only in part: from code 16 to 48 the input error moves 17.4 mV and VR1 14.3 mV, because the pair's VGS difference rises as the current falls in moderate inversion. A model with VR1 = n UT ln 8 - error was 1.65 mV off on code 34.
+     - minor
+     - The model solves VR1 = dVGS(I) - error with the slope of dVGS against ln I fitted per temperature from two PTAT cores at codes 16 and 48.
+     - row model, on the code the model's own search keeps
+   * - 29
+     - TRIM resets synchronously, so it is unknown from power-on until the first clock edge.
+     - checked, not a fault
+     - CAL is low during that time and the DAC runs from the latches, so only the read-back pins see it. The datasheet says that TRIM is valid once CAL_DONE is high.
+     - reset test, row logic_reset, sampling every output from the first edge on
+   * - 30
+     - PGOOD is asynchronous and clears the synchroniser at once. Timed as an ordinary input it would ask for hold and removal checks that a brown-out cannot meet.
+     - minor
+     - The flow constrains PGOOD with a 20 ns bound and no hold check, and the release passes the two synchroniser flops.
+     - flow bench, rows slack_setup and slack_hold at the slow and fast corners

@@ -206,6 +206,43 @@ def step_core(code):
     ])
 
 
+SWEEP_DECK = """Eurvane model over temperature at every code, for the datasheet
+.param vdd={vdd}
+
+Vsupply vdd 0 dc {vdd}
+Vcal cal 0 dc 0
+{instances}
+.model reference eurvane_model {parameters}
+
+.control
+pre_osdi {osdi}
+set num_threads=1
+set numdgt=10
+shell rm -f sweep.txt
+echo "temp code vref" > sweep.txt
+foreach celsius {temps}
+  set temp=$celsius
+  op
+{echoes}
+end
+.endc
+.end
+"""
+
+
+def sweep_instances():
+    """One model instance a code, each on its own bit sources."""
+    lines, echoes = [], []
+    for code in range(64):
+        for bit in range(5, -1, -1):
+            level = "{vdd}" if (code >> bit) & 1 else "0"
+            lines.append(f"Vc{code}_{bit} c{code}_{bit} 0 dc {level}")
+        bits = " ".join(f"c{code}_{bit}" for bit in range(5, -1, -1))
+        lines.append(f"N{code} vdd 0 vref{code} sign{code} cal {bits} reference")
+        echoes.append(f"  let vref_now = v(vref{code})\n  echo \"$celsius {code} $&vref_now\" >> sweep.txt")
+    return "\n".join(lines), "\n".join(echoes)
+
+
 # TABLES
 def read_table(path, columns):
     """Columns of a whitespace table with a header line, every temperature present."""
@@ -381,6 +418,12 @@ def main(argv=None):
             vdd=vdd, bits=code_bits(code), parameters=model_parameters(parameters),
             osdi=Path(args.osdi).resolve(), temps=temps)), workdir)
         model = read_table(Path(workdir) / "model.txt", ("temp", "vref"))
+
+        # every code for the datasheet's trim and uncalibrated curves, not a figure
+        instances, echoes = sweep_instances()
+        run_ngspice(("sweep.sp", SWEEP_DECK.format(
+            vdd=vdd, instances=instances, echoes=echoes, parameters=model_parameters(parameters),
+            osdi=Path(args.osdi).resolve(), temps=temps)), workdir)
 
         run_ngspice(("transistors.sp", TRANSISTOR_DECK.format(
             header=header, netlist=netlist, top=top_level(workdir), vdd=vdd, code=code,

@@ -97,8 +97,9 @@ model, the controller's bench around it, its reset test and its flow), and they 
 The project needs `signoff`, the sign-off command of this design flow, on PATH. Its last
 line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
 everything that failed is on the pending list, `signoff/pending`. Besides it the build
-uses xschem, ngspice 45 with its vlnggen script, Verilator, GNU make, Python 3 with
-NumPy and pytest, and the SKY130 PDK under `PDK_ROOT`.
+uses xschem, ngspice 45 with its vlnggen script, Verilator, OpenVAF, Icarus Verilog,
+Magic, OpenROAD-flow-scripts (with OpenROAD, Yosys and KLayout) under `FLOW_HOME`, GNU
+make, Python 3 with NumPy and pytest, and the SKY130 PDK under `PDK_ROOT`.
 
 ## Use
 
@@ -114,8 +115,10 @@ make test   # what CI runs: pytest, then signoff run on each drawn leaf and on s
 | xschem/ | leaf schematics, one block a file, and the script that types out the R1 and R3 array |
 | spice/ | the hand-written top level `eurvane` and the controller's cosimulation wrapper |
 | rtl/ | the calibration controller and its d_cosim wrapper |
-| benches/ | ngspice testbenches |
-| scripts/, tests/ | Python measurement code and its pytest tests |
+| model/ | the Verilog-A model of the reference, compiled by OpenVAF |
+| flow/ | the controller's configuration and script for the stock OpenROAD flow |
+| benches/ | ngspice testbenches, the calbench circuit and the Icarus reset test |
+| scripts/, tests/ | Python measurement code, the model and controller testbenches, and their pytest tests |
 | layout/ | Magic scripts of the drawn leaves, run by `make layout` into build/layout |
 | signoff/ | the sign-off configuration, the locked limits, the pending list and one configuration of kind analog for each drawn leaf |
 | doc/ | datasheet, design review, design notes |

@@ -226,7 +226,11 @@ Attempt 5 is the design (`signoff sim signoff/eurvane.toml dc --corner C --sampl
   (nfet 2/20) at 4.4 uVrms each, about 2% of the power each. With the first amplifier's
   nfet 2/4 sinks the same testbench gave 78.3 uVrms, of which the eight sinks gave 86%.
   It is an estimate from .noise, since the circuit is clocked only during calibration
-  and ngspice has no periodic noise analysis.
+  and ngspice has no periodic noise analysis. Once CAL is low the controller's outputs
+  are static, so none of the hold, tie, sense or select switches moves and the DAC runs
+  from the latches. The clock then reaches only its receiver buffer, whose supply
+  current at 1 MHz lies far outside 0.1 to 10 Hz, so the clocked parts add nothing to
+  the estimate.
 
 ## Run times
 
@@ -339,6 +343,74 @@ since the clock edges set the step (65 s either way in a scratch copy at fs_hot)
 - signoff's LVS merges series resistors, so it compares the total length of R1 and of R3.
   The planted layout fault `tests/faults/eurvane_r13_layout_short.patch` shorts the first
   R1 unit with a met3 strap, which LVS catches (`signoff run signoff/eurvane_r13.toml`).
+
+## Model
+
+The model (`model/eurvane.va`) is VREF = w_ctat VEB + w_nl VGS8 + w_ptat VR1, with
+VR1 = dVGS(I) - error and each weight a quadratic in temperature. The model testbench
+(`scripts/model_bench.py`) fits it at each corner to one block deck and compares it with
+the whole circuit on the code that the model's own search keeps.
+
+- With the weights from the unit counts (61/130, 61/109 and 61/10) the model was 3.4 mV
+  high at 27 C and 5.9 mV off at worst at tt, even with the circuit's own VEB, VGS8 and
+  VR1 put into it (scratch deck in the bench's run folder). The summing copies run at
+  VDS 0.262 V against a Vdsat of 0.254 V, so each copies its generator 0.2 to 0.5% low,
+  and at 125 C node B leaks about 11 nA of the unit current, 0.9%, which never reaches R1.
+- A summing block fed one input at a time gave w_ctat 1.6% high, because the shared
+  cascode of K1 and K3 then carries half its current and the copies' VDS moves. Reference
+  stages that copied each generator's output current onto a unit under its cascode gave
+  0.3 to 0.5% high, since their drains did not sit where the generators' do.
+- Fix: the block deck runs the summing mirror on the generators' own gates (PTAT core at
+  code 32, CTAT and nonlinear generators on its bias), and each weight is the copy's
+  share of VREF over its own voltage. The error at tt fell to 0.41 mV on code 32. Note
+  that the comparison then tests the model's equations and fits, and the trim path, more
+  than it tests the blocks apart.
+- On code 34, the code a nominal part searches, the model was 1.65 mV off at tt. From code
+  16 to 48 the input error moves 17.4 mV but VR1 only 14.3 mV, because the pair is in
+  moderate inversion and its VGS difference rises by 3.0 mV as the current falls. The
+  model now solves VR1 = dVGS(I) - error with dVGS falling 13.9 mV per neper of current
+  (fitted per temperature from two PTAT cores at codes 16 and 48), and the error fell to
+  0.45 mV.
+- Latches set by .nodeset did not keep their code through `op`: both cores at codes 16
+  and 48 settled with every storage node high. The step cores now hold their latches
+  open (LATCH high) on tied TRIM bits, which the DAC takes in DC.
+- A single res_high_po of the length of R4 (W=1 L=1220) in place of 61 units has 60
+  fewer heads, so it fed the step cores' DAC 4% more reference current and gave a step of
+  0.565 mV against 0.543 mV in the whole circuit. The step cores now run from 61 units.
+- The summing copies of a block deck need the kit's buffer and inverter cells of the
+  controller interface. A command testbench gets only the cells listed in its `cell`
+  key, so they are listed there.
+
+## Controller testbench, reset test and flow
+
+- The reset test drives PGOOD from unknown to low at 1 ns. Declared low at time 0 it
+  gives the edge-sensitive asynchronous resets no edge, and TRIM read unknown after the
+  first rising edge in Icarus.
+- TRIM resets synchronously, so it is unknown from power-on until the first clock edge.
+  CAL is low then and the DAC runs from the latches, so only the read-back pins see it.
+  The reset test samples from the first edge on.
+- With a CAL that PGOOD does not reset (scratch mutant of the RTL), the calbench first
+  stopped with no samples instead of counting a failure. A check window with no sample
+  now counts as a failed check.
+- The second power-up of the calbench first browned out 25 us (5 tau_loop) after
+  CAL_DONE, while the model's VREF was still moving. It now waits 80 us.
+- OpenROAD 26Q2 times in scenes and `report_worst_slack` has no corner option, so the
+  flow script times each corner in its own session with that corner's Liberty alone.
+  This also keeps clock latencies of two corners from mixing.
+- A clean detailed route leaves an empty DRC report, which cannot be told from one never
+  written. The violation count is taken only when the router's log ends its last
+  iteration with the same count.
+
+## Leaf sheets
+
+- The first redrawn nonlinear sheet netlisted m8s and nls as net1 and net2, because short
+  internal wires had no label. Every wire island now carries a label, and the netlist of
+  every sheet holds the same devices on the same nets as before the redraw (compared
+  line by line, sorted, in a scratch script).
+- Labels at the middle of a source-to-drain wire fell on the pcas bus and would have
+  shorted pcas to four nets. The buses were moved.
+- `xschem --png` writes nothing without an X server and still exits 0. The sheets were
+  looked at as PNGs under Xvfb, and none is committed.
 
 ## Margins
 
