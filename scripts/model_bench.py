@@ -159,32 +159,6 @@ end
 .end
 """
 
-MODEL_DECK = """Eurvane model over temperature on the held code
-.param vdd={vdd}
-
-Vsupply vdd 0 dc {vdd}
-Vcal cal 0 dc 0
-{bits}
-N1 vdd 0 vref sign cal d5 d4 d3 d2 d1 d0 reference
-.model reference eurvane_model {parameters}
-
-.control
-pre_osdi {osdi}
-set num_threads=1
-set numdgt=10
-shell rm -f model.txt
-echo "temp vref" > model.txt
-foreach celsius {temps}
-  set temp=$celsius
-  op
-  let vref_now = v(vref)
-  echo "$celsius $&vref_now" >> model.txt
-end
-.endc
-.end
-"""
-
-
 def resistor_string(name, units):
     """units of res_high_po W=1 L=20 in series from NAME_0 to ground."""
     nodes = [f"{name}_{k}" for k in range(units)] + ["0"]
@@ -206,7 +180,7 @@ def step_core(code):
     ])
 
 
-SWEEP_DECK = """Eurvane model over temperature at every code, for the datasheet
+SWEEP_DECK = """Eurvane model over temperature at every code
 .param vdd={vdd}
 
 Vsupply vdd 0 dc {vdd}
@@ -244,7 +218,7 @@ def sweep_instances():
 
 
 # TABLES
-def read_table(path, columns):
+def read_table(path, columns, every_row_a_temperature=True):
     """Columns of a whitespace table with a header line, every temperature present."""
     try:
         lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
@@ -263,7 +237,7 @@ def read_table(path, columns):
     data = np.array(rows, dtype=float).reshape(-1, len(columns))
     if not np.all(np.isfinite(data)):
         raise BenchError(f"{path} holds a non-finite value")
-    if tuple(data[:, 0]) != tuple(float(t) for t in TEMPS):
+    if every_row_a_temperature and tuple(data[:, 0]) != tuple(float(t) for t in TEMPS):
         raise BenchError(f"{path} does not hold exactly the temperatures {TEMPS}")
     table = {name: data[:, index] for index, name in enumerate(columns)}
     for name, values in table.items():
@@ -330,6 +304,15 @@ def fit_parameters(blocks):
     return parameters
 
 
+def searched_curve(sweep, code):
+    """VREF over temperature on one code of the model's sweep."""
+    rows = sweep["code"] == code
+    curve = {"temp": sweep["temp"][rows], "vref": sweep["vref"][rows]}
+    if tuple(curve["temp"]) != tuple(float(t) for t in TEMPS):
+        raise BenchError(f"the model's sweep does not hold code {code} at exactly the temperatures {TEMPS}")
+    return curve
+
+
 def best_code(parameters, celsius):
     """The code a search at celsius keeps: the nearest to a zero input error, in range."""
     offset = celsius - TNOM
@@ -373,14 +356,6 @@ def top_level(workdir):
     return Path(workdir) / "eurvane.spice"
 
 
-def code_bits(code):
-    lines = []
-    for bit in range(5, -1, -1):
-        level = "{vdd}" if (code >> bit) & 1 else "0"
-        lines.append(f"Vd{bit} d{bit} 0 dc {level}")
-    return "\n".join(lines)
-
-
 def model_parameters(parameters):
     return " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
 
@@ -414,16 +389,13 @@ def main(argv=None):
         Path(workdir, "parameters.txt").write_text(
             "".join(f"{name} {value:.9g}\n" for name, value in parameters.items()))
 
-        run_ngspice(("model.sp", MODEL_DECK.format(
-            vdd=vdd, bits=code_bits(code), parameters=model_parameters(parameters),
-            osdi=Path(args.osdi).resolve(), temps=temps)), workdir)
-        model = read_table(Path(workdir) / "model.txt", ("temp", "vref"))
-
-        # every code for the datasheet's trim and uncalibrated curves, not a figure
+        # every code, for the datasheet's trim and uncalibrated curves too
         instances, echoes = sweep_instances()
-        run_ngspice(("sweep.sp", SWEEP_DECK.format(
+        run_ngspice(("model.sp", SWEEP_DECK.format(
             vdd=vdd, instances=instances, echoes=echoes, parameters=model_parameters(parameters),
             osdi=Path(args.osdi).resolve(), temps=temps)), workdir)
+        model = searched_curve(read_table(Path(workdir) / "sweep.txt", ("temp", "code", "vref"),
+                                          every_row_a_temperature=False), code)
 
         run_ngspice(("transistors.sp", TRANSISTOR_DECK.format(
             header=header, netlist=netlist, top=top_level(workdir), vdd=vdd, code=code,

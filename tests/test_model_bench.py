@@ -76,6 +76,16 @@ def test_best_code_refuses_a_step_of_the_wrong_sign():
         model_bench.best_code({"vos": 0.0, "vos_tc": 0.0, "step": -0.5e-3, "step_tc": 0.0}, 27)
 
 
+def test_the_searched_curve_is_the_one_code_of_the_sweep():
+    sweep = {"temp": np.repeat(TEMPS, 3), "code": np.tile([33.0, 34.0, 35.0], len(TEMPS)),
+             "vref": np.tile([1.003, 1.000, 0.997], len(TEMPS))}
+    curve = model_bench.searched_curve(sweep, 34)
+    assert np.all(curve["vref"] == 1.000)
+    assert tuple(curve["temp"]) == tuple(TEMPS)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.searched_curve(sweep, 36)
+
+
 # FIGURES
 def test_largest_error_is_the_worst_point_whichever_curve_is_higher():
     high = {"temp": TEMPS, "vref": np.full(len(TEMPS), 1.0)}

@@ -1,22 +1,40 @@
 # Eurvane datasheet
 
 Eurvane is a curvature-compensated current-mode bandgap reference for SKY130. It delivers
-1.000 V from a 1.62 to 1.98 V supply over -40 to 125 C and nulls its PTAT amplifier's
-offset with a 6-bit trim at every power-up. Every figure below is simulated in ngspice.
-The drawn core (the PTAT generator, its amplifier, the nonlinear generator and the R1 and
-R3 array) is simulated from its extracted netlist with wiring capacitance, and the other
-blocks from their schematics with junction areas and estimated wire loads. The Verilog-A
-model does not exist yet, so no figure comes from it.
+1.000 V from a 1.62 to 1.98 V supply over -40 to 125 C, for the ADC and the brown-out
+comparators of a microcontroller, and it nulls its PTAT amplifier's offset with a 6-bit
+trim at every power-up. Three currents are summed into one res_high_po resistor R4, so
+that the T ln(T) term of the pnp's VEB is cancelled by the VGS of a subthreshold NMOS.
+
+Every figure below is simulated, and each names its source:
+- extracted core: the whole circuit in ngspice, with the drawn leaves (the PTAT
+  generator, its amplifier, the nonlinear generator and the R1 and R3 array) as extracted
+  netlists with wiring capacitance, and the other blocks as schematics with junction
+  areas and estimated wire loads. signoff labels these figures "on the schematic",
+  because not every block is drawn;
+- drawn leaf: one drawn leaf alone, from its extracted netlist;
+- model: the Verilog-A model `model/eurvane.va`, fitted at each corner to block
+  simulations of the same corner;
+- RTL and flow: the controller in Icarus, in ngspice around the model, and through the
+  stock OpenROAD flow.
+
+Unless a figure names another run, it comes from the CI run of commit CI_COMMIT
+(`bash .ci/run` in a clean clone with an empty HOME, CI_MINUTES minutes on 8 cores).
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C),
+ff_hot (1.98 V, 125 C) and fs_hot (1.62 V, 125 C), with high resistors and capacitors at
+the slow and fs corners and low ones at ff. Every part calibrates at its corner's own
+temperature.
 
 ## Functions
 
-- Reference voltage VREF from three summed currents into R4: a subthreshold PTAT current
-  (two units of M4 and sixteen of M3 across R1), a CTAT current (pnp_05v5 VEB across R2) and a
-  nonlinear current (VGS of the subthreshold M8 across R3).
+- Reference voltage VREF from three currents into R4: a PTAT current from two
+  subthreshold nfet_01v8 devices at a size ratio of 8 across R1, a CTAT current from a
+  pnp_05v5 VEB across R2, and a nonlinear current from the VGS of the subthreshold M8
+  across R3.
 - Kick start-up that releases once the PTAT core conducts and clears the trim latches to
-  mid-scale.
+  mid-scale. The CTAT generator has a start-up of its own.
 - Power-up offset calibration of the PTAT amplifier through a 6-bit current DAC in its
-  folding nodes, run by the controller `eurvane_cal` from a 1 MHz clock.
+  folding nodes, run by the SystemVerilog controller `eurvane_cal` from a 1 MHz clock.
 - Read-back of the calibrated code on TRIM[5:0] and of completion on CAL_DONE.
 
 ## Pins
@@ -25,107 +43,165 @@ model does not exist yet, so no figure comes from it.
 |---|---|---|
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | supply | ground |
-| VREF | output | 1.000 V; source impedance is about R4 (61 units, 419 kOhm at 27 C), so only gate loads; 2 pF in the testbenches |
-| PGOOD | input | power-good from the brown-out detector; high starts calibration, low resets the controller while the latches keep their code |
+| VREF | output | 1.000 V; source impedance about R4 (61 units, 419 kOhm at 27 C), for gate loads only (2 pF in the testbenches) |
+| PGOOD | input | power-good; high starts calibration, low resets the controller while the latches keep their code |
 | CLK | input | 1 MHz calibration clock |
 | CAL_DONE | output | high once the PTAT loop runs on the calibrated code |
-| TRIM[5:0] | output | calibrated code |
+| TRIM[5:0] | output | calibrated code, valid once CAL_DONE is high |
+
+## Calibration
+
+At power-up the kick clears the trim latches to code 100000, the trim's zero, and the
+reference runs on it. The controller starts when PGOOD rises and runs the steps below at
+1 MHz. While CAL is high the PTAT loop is held by C1, the amplifier's inputs are tied to
+A, its output drives the sense inverter, and the DAC takes its code from TRIM with a
+half-step cell on, so that the search keeps the nearest code.
+
+| Step | Clock cycles | Action |
+|---|---|---|
+| sync | 2 | PGOOD passes two flip-flops |
+| wait | 32 | core and supply settle |
+| hold | 2 | CAL high |
+| search | 6 x 5 | trial bit set with ZERO high for two cycles, SIGN read at the fifth edge, bit kept when SIGN is high, MSB first |
+| release | 2 | LATCH pulsed with CAL still high, then CAL low and CAL_DONE high |
+
+While ZERO is high the sense inverter's input is shorted to its output, so each bit
+starts at the trip point and has three cycles to move on half an LSB. CAL_DONE rises on
+the 68th rising clock edge after PGOOD, 67.1 to 67.6 us after it in the calbench
+depending on the clock's phase. A PGOOD fall at any step drops CAL at once, so the DAC
+returns to the latched code and a trial code is never kept. TRIM resets on the clock, so
+it reads unknown from power-on until the first clock edge; the DAC does not use it then.
+
+| Check of the controller | Result | Source |
+|---|---|---|
+| Unknown or floating outputs after reset, at 1206 sampled edges, with PGOOD falling in each of the 11 steps | CI_RESET | RTL in Icarus (reset test) |
+| Failed checks of the calbench, 41 runs and 361 checks | CI_CALBENCH | RTL in ngspice around the model |
+| Worst setup slack, slow (ss 100 C 1.60 V) and fast (ff -40 C 1.95 V) corners, 5% derate | CI_SETUP ns | flow |
+| Worst hold slack, same corners | CI_HOLD ns | flow |
+| Violations after detailed route | CI_ROUTE | flow |
+
+The calbench runs offsets over the whole trim range and beyond both ends (18 runs, 14 of
+them seeded), a PGOOD fall in every step of the sequence (10 runs), a second power-up,
+and offsets 0.45 and 0.5 LSB either side of three code boundaries (12 runs). It checks
+the searched and latched codes against the model's own best code, that no trial code is
+latched, the CAL_DONE edge, that a PGOOD fall keeps the latches and VREF, and that CAL
+and LATCH rise only when they may.
+
+The controller routes to 163 cells (24 flip-flops, 14 repair buffers, plus 33 tap cells)
+in 1475 um2 of cells on a 70 x 70 um die, from `bash flow/run_flow.sh`.
+
+![Routed controller](eurvane_cal_layout.png)
+
+## Power-good
+
+Before calibration VREF spreads by about 1.5% (3 sigma, from the sigma/mean of the raw
+VREF in the electrical table); the first circuit spread by about 5.6%. A brown-out
+comparator referred to the untrimmed VREF can therefore hold PGOOD low near 1.62 V, and
+calibration would never start. PGOOD must come from a detector whose threshold holds
+with the untrimmed VREF, or from a supply monitor of its own.
 
 ## Trim
 
 The DAC steers 63 binary-weighted units (nfet 0.55/20) between the amplifier's two
 folding nodes, and its reference diodes are the same device. The reference current is
 iref plus one PTAT unit, so the unit current follows the input pair's gm and the step
-at the input holds over temperature. Four fixed units and a half unit put the zero near
-code 33.6, so a nominal part searches code 34.
+holds over temperature. Four fixed units and a half unit put the zero near code 33.6, so
+a nominal part searches code 34.
 
 | Quantity | Value | Source |
 |---|---|---|
-| Code at reset | 100000 | trim latches cleared by the start-up kick |
-| Step at the amplifier input | 0.543 mV per code, codes 16 to 48, closed loop | trim_sweep testbench, tt |
-| Step at VREF | -2.99 mV per code, codes 16 to 48 | trim_sweep testbench, tt |
-| Step at -40 and 125 C against 27 C | 0.984 and 1.000 at tt, 0.975 to 1.017 over the five corners | trim_sweep testbench, every corner |
-| Closed-loop error at codes 000000 and 111111 | -16.59 and +16.34 mV at tt, -16.12 and +15.74 mV at ss, from a tenth of the normal current | trim_sweep testbench, every corner |
-| Input error at code 100000, drift over -40 to 125 C | 0.019 mV at tt, at most 0.085 mV (fs_hot) | trim_sweep testbench, every corner |
+| Code at reset | 100000 | trim latches cleared by the kick |
+| Step at the amplifier input, codes 16 to 48, closed loop | CI_STEP mV per code at tt | extracted core, trim_sweep testbench |
+| Step at VREF, codes 16 to 48 | about -3.0 mV per code at tt | model, fitted at tt |
+| Step at -40 and 125 C against 27 C | CI_STEPRATIO over the five corners | extracted core, trim_sweep testbench |
+| Input error at codes 000000 and 111111, from a tenth of the normal current | CI_RANGE | extracted core, trim_sweep testbench |
+| Drift of the input error at code 100000 over -40 to 125 C | at most CI_SYSTEMATIC mV | extracted core, trim_sweep testbench |
 
-The trim_sweep figures are from `signoff sim signoff/eurvane.toml trim_sweep --corner C
---samples 0` on the drawn amplifier, run at each corner before the CI run named under
-Performance.
+![VREF against trim code](trim_tt.png)
 
-## Power-good
+VREF against the trim code at -40, 27 and 125 C from the model fitted at tt (the model
+testbench's run at tt of the CI run). VR1 moves by only about 0.83 of the step at the
+amplifier input, because the pair's VGS difference rises as the trim lowers its current.
 
-Before calibration VREF spreads by about 1.5% (3 sigma, from the 0.52% sigma/mean of the
-raw VREF in the Performance table); the first circuit spread by 5.6%. A
-brown-out comparator referred to the untrimmed VREF can therefore hold PGOOD low near
-1.62 V, and calibration would never start. PGOOD must come from a detector whose
-threshold holds with the untrimmed VREF, or from a supply monitor of its own.
+## Electrical characteristics
 
-## Calibration timing
-
-| Step | Clock cycles | Action |
-|---|---|---|
-| sync | 2 | PGOOD passes two flip-flops |
-| wait | 32 | core and supply settle |
-| hold | 2 | CAL high: amplifier inputs tied to A, output released from pg_ptat, sense inverter on, DAC fed from TRIM |
-| search | 6 x 5 | trial bit set with ZERO high for two cycles, SIGN read at the fifth edge, bit kept when SIGN is high, MSB first |
-| release | 2 | LATCH pulsed with CAL still high, then CAL low and CAL_DONE high |
-
-While ZERO is high the sense inverter's input is shorted to its output, so each bit
-starts with the amplifier output at the trip point and has three cycles to move on half
-an LSB. CAL_DONE rises 68 us after PGOOD. A PGOOD fall at any step drops CAL at once, so the DAC
-returns to the latched code and a trial code is never kept.
-
-## Performance
-
-Limits are the specification's. The runs are the CI run of commit c723f8f (`bash .ci/run`
-in a clean clone, 24.8 minutes on 8 cores) unless a row names another. The corners are tt,
-ss_cold, ss_hot, ff_hot and fs_hot, and every part calibrates at its corner's temperature.
+Limits are the specification's. Rows marked "own" are the project's own budgets.
 
 | Parameter | Condition | Value | Limit | Source |
 |---|---|---|---|---|
-| VREF after power-up and calibration | five corners, 10 and 100 us ramps, input shifted by about 9 mV | 0.9976 to 1.0121 V | 0.97 to 1.03 V | powerup testbench |
-| Settling to 0.2% after VDD crosses 1.62 V | same | 70.5 to 72.9 us | at most 150 us | powerup testbench |
-| Supply current | tt, 1.8 V, 27 C | 26.2 to 26.7 uA (includes the testbench's 0.3 uA shift current) | at most 80 uA | powerup testbench |
-| VREF at 27 C after calibration | every corner | 0.9907 to 1.0043 V | 0.97 to 1.03 V | dc testbench |
-| Box TC, -40 to 125 C | tt / ss_cold / ss_hot / ff_hot / fs_hot | 15.1 / 17.3 / 17.3 / 25.8 / 16.7 ppm/C | at most 50 (12 at tt, stretch) | dc testbench |
-| Box TC, every mismatch sample | tt, 30 samples | 12.5 to 49.3 ppm/C | at most 50 | dc testbench |
-| Drift of the trimmed input error, -40 to 125 C | tt, 30 samples | 0.011 to 0.235 mV peak to peak | 0.7 mV (own budget) | dc testbench |
-| DC supply rejection, 1.62 to 1.98 V | worst corner (ss_cold) | 49.2 dB | at least 46 dB | dc testbench |
-| VREF spread at 27 C, sigma/mean | tt, 30 samples, before / after calibration | 0.52% / 0.46% (3 sigma 1.37%) | 3 sigma within 2% after calibration | dc testbench |
-| Amplifier input error after calibration | tt, 30 samples | 0.006 to 0.266 mV | 0.5 mV (stretch) | dc testbench |
-| Amplifier input offset | tt, 30 samples | 0.596 mV sigma | 3 sigma within 3.5 mV (own budget) | offset testbench |
-| Phase margin, PTAT / CTAT / nonlinear loop | every corner | 57.9 / 67.3 / 82.1 degrees at least | at least 50 degrees | stability testbench |
-| Output noise 0.1 to 10 Hz | tt | 30.3 uVrms, an estimate from .noise | printed | noise testbench |
+| VREF after power-up and calibration | five corners, 10 and 100 us ramps, input shifted by about 9 mV | CI_FUNCTION V | 0.97 to 1.03 V | extracted core, powerup testbench |
+| Settling to 0.2% after VDD crosses 1.62 V | same | CI_STARTUP us | at most 150 us | extracted core, powerup testbench |
+| Supply current | tt, 1.8 V, 27 C | CI_IDD uA (includes the testbench's 0.3 uA shift current) | at most 80 uA | extracted core, powerup testbench |
+| VREF at 27 C after calibration | every corner | CI_VREF27 V | 0.97 to 1.03 V | extracted core, dc testbench |
+| Box TC, -40 to 125 C | tt / ss_cold / ss_hot / ff_hot / fs_hot | CI_TC ppm/C | at most 50 (12 at tt, stretch) | extracted core, dc testbench |
+| Box TC, every mismatch sample | tt, 30 samples | CI_TCSAMPLES ppm/C | at most 50 (own) | extracted core, dc testbench |
+| Drift of the trimmed input error, -40 to 125 C | tt, 30 samples | CI_DRIFT mV peak to peak | 0.7 mV (own) | extracted core, dc testbench |
+| DC supply rejection, 1.62 to 1.98 V | worst corner | CI_PSRR dB | at least 46 dB | extracted core, dc testbench |
+| VREF spread at 27 C, sigma/mean | tt, 30 samples, before / after calibration | CI_SPREAD | 3 sigma within 2% after calibration | extracted core, dc testbench |
+| Amplifier input error after calibration | tt, 30 samples | CI_RESIDUAL mV | 0.5 mV (stretch) | extracted core, dc testbench |
+| Amplifier input offset | tt, 30 samples | CI_OFFSET mV sigma | 3 sigma within 3.5 mV (own) | extracted core, offset testbench |
+| Subthreshold pair, sigma of the VGS difference | tt, 30 samples | CI_PAIR mV | at most 0.5 mV | drawn leaf eurvane_ptat, pair testbench |
+| Phase margin, PTAT / CTAT / nonlinear loop | every corner | CI_PM degrees at least | at least 50 degrees | extracted core, stability testbench |
+| Output noise 0.1 to 10 Hz | tt | CI_NOISE uVrms, an estimate from .noise | printed | extracted core, noise testbench |
+| VREF(T) of the model against the transistors, -40 to 125 C | every corner, on the code of the model's own search | CI_MODEL mV at most | at most 2 mV | model against extracted core, model testbench |
+| Box TC of the model | tt / ss_cold / ss_hot / ff_hot / fs_hot | CI_MODELTC ppm/C | at most 50 (own) | model, model testbench |
 
-The worst sample of the TC row (sample 4, code 36) rises by 8 mV from -40 to 125 C while its
-trimmed input error drifts only 0.12 mV, so its slope comes from mismatch that the trim
-does not reach (the summing weights and the subthreshold pair), not from the trim.
+The noise estimate comes from .noise on the operating point that the noise testbench
+checks. It is nearly all flicker noise, and the four extracted fingers of M4 give 55% of
+its power. Once CAL is low the controller's outputs are static and no switch of the
+analog path moves, so the clocked parts add nothing in 0.1 to 10 Hz. ngspice has no
+periodic noise analysis, so calibration itself is not covered.
 
 ![VREF over temperature](vref_temperature.png)
 
-VREF over temperature on the code searched at each corner's temperature (dc testbench
-runs of the CI run of commit c723f8f, plotted by `scripts/plot_datasheet.py`). ss_cold and
-ss_hot lie on one curve, since both run at 1.62 V with high resistors and both searched
-code 34.
+VREF over temperature per corner: solid on the code searched at the corner's
+temperature (extracted core, dc testbench), dashed on the reset code 32 before
+calibration (model, fitted at that corner). ss_cold and ss_hot lie on one curve, since
+both run at 1.62 V with high resistors and both search code 34. Both are runs of the CI
+run, plotted by `scripts/plot_datasheet.py`.
 
 ![Power-up at tt](powerup_tt.png)
 
-Power-up at tt with a 10 us ramp (powerup testbench run of the same CI run). VREF first
-settles about 50 mV high, because the testbench shifts the amplifier's input by about
-9 mV, and moves to its calibrated value when CAL falls.
+Power-up at tt with a 10 us ramp, with the searched code in grey (extracted core,
+powerup testbench of the CI run). VREF first settles about 50 mV high, because the
+testbench shifts the amplifier's input by about 9 mV, and moves to its calibrated value
+when CAL falls.
+
+![VREF over mismatch samples](vref_samples.png)
+
+VREF at 27 C over the 30 mismatch samples of the dc testbench at tt, before calibration
+(code 32) and after it (extracted core, CI run).
+
+## Model
+
+The model gives VREF = w_ctat VEB + w_nl VGS8 + w_ptat VR1 with VR1 = dVGS(I) - error,
+where VEB and VGS8 are fitted as V0 - (V0 - Vnom) T/Tnom - eta UT ln(T/Tnom), dVGS as
+n(T) UT ln 8 falling with the pair's current, and the error as the amplifier's offset plus
+the trim step times (code - 32). The model testbench fits it at each corner to one block
+deck: the PTAT core held at code 32, two PTAT cores at codes 16 and 48 for the step, the
+CTAT and nonlinear generators on the core's bias, and the summing mirror on the
+generators' gates, over 13 temperatures. The summing copies sit close to saturation, so
+they are simulated on the generators' own gate and drain voltages, and the comparison
+then tests the model's equations and fits more than the blocks apart. The model is
+continuous-time, so the calbench models the trim latches and the code select in XSPICE
+logic beside it.
+
+| Corner | Searched code | Largest error against the transistors | TC of the model | VREF at 27 C (model) |
+|---|---|---|---|---|
+CI_MODEL_TABLE
 
 ## Area
 
 The core is drawn in four leaves. The areas are bounding boxes from signoff's run on
-each leaf's own configuration (`signoff run signoff/CELL.toml`), and bind nothing. The
-trim DAC, the CTAT generator, the summing block, the start-up and the controller are
-not drawn.
+each leaf's own configuration in the CI run, and bind nothing. The trim DAC, the CTAT
+generator, the summing block and the start-up are not drawn, and the controller's area
+is that of the routed block above.
 
 | Leaf | Contents | Area |
 |---|---|---|
-| eurvane_ptat | M4 and M3 as a 3 x 3 common centroid with a dummy ring, the PTAT mirrors, C1 | 13140 um2 |
-| eurvane_ptat_amp | folded-cascode PTAT amplifier, sense inverter and switches | 15347 um2 |
-| eurvane_nl | M8, M9, their mirror units and C3 | 5290 um2 |
-| eurvane_r13 | R1 and R3, interdigitated units with end dummies | 5952 um2 |
+| eurvane_ptat | M4 and M3 as a 3 x 3 common centroid with a dummy ring, the PTAT mirrors, C1 | CI_AREA_PTAT um2 |
+| eurvane_ptat_amp | folded-cascode PTAT amplifier, sense inverter and switches | CI_AREA_AMP um2 |
+| eurvane_nl | M8, M9, their mirror units and C3 | CI_AREA_NL um2 |
+| eurvane_r13 | R1 and R3, interdigitated units with end dummies | CI_AREA_R13 um2 |
 
 ![PTAT amplifier layout](eurvane_ptat_amp_layout.png)
