@@ -122,14 +122,20 @@ crossings: build
 	  signoff sim crossings/eurvane_crossings.toml dc --corner {} --samples 0 --out build/crossings/{}
 
 # DATASHEET PLOTS
-# From the single-corner runs of the dc and powerup testbenches; needs matplotlib.
+# From single-corner runs of the dc, model and powerup testbenches and from the mismatch
+# samples of the last whole run (make signoff); needs matplotlib.
+PLOT_CORNERS := tt ss_cold ss_hot ff_hot fs_hot
+SAMPLE_RUNS ?= $(wildcard $(BUILD)/signoff/eurvane/spec/dc/tt_sample_*)
+
 plots:
-	for corner in tt ss_cold ss_hot ff_hot fs_hot; do \
+	for corner in $(PLOT_CORNERS); do \
 	  signoff sim signoff/eurvane.toml dc --corner $$corner --samples 0 --out build/signoff/dc_$$corner || exit 1; \
+	  signoff sim signoff/eurvane.toml model --corner $$corner --out build/signoff/model_$$corner || exit 1; \
 	done
 	signoff sim signoff/eurvane.toml powerup --corner tt --at tramp=10u --out build/signoff/pu_tt
-	$(PYTHON) scripts/plot_datasheet.py $(foreach corner,tt ss_cold ss_hot ff_hot fs_hot,--dc $(corner) build/signoff/dc_$(corner)/spec/dc/$(corner)) \
-	  --powerup build/signoff/pu_tt/spec/powerup/tt_tramp_10u --out doc
+	$(PYTHON) scripts/plot_datasheet.py $(foreach corner,$(PLOT_CORNERS),--dc $(corner) build/signoff/dc_$(corner)/spec/dc/$(corner)) \
+	  $(foreach corner,$(PLOT_CORNERS),--model $(corner) build/signoff/model_$(corner)/spec/model/$(corner)) \
+	  --powerup build/signoff/pu_tt/spec/powerup/tt_tramp_10u --samples $(SAMPLE_RUNS) --out doc
 
 # TESTS
 test: build pytest signoff
