@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-TEMPS = (-40, -25, -10, 5, 20, 27, 35, 50, 65, 80, 95, 110, 125)
+TEMPS = tuple(range(-40, 126, 15))  # the block deck's dc sweep
 TNOM = 27.0
 KELVIN = 273.15
 BOLTZMANN_OVER_Q = 8.617333262e-5
@@ -102,30 +102,32 @@ Bbias_high_n pg_high_n 0 i = {ifit} * {bias_step} * (temper + 273.15) / 300.15
 .control
 set num_threads=1
 set numdgt=10
-shell rm -f blocks.txt
-echo "temp vr1 error vbe vgs8 w_ptat w_ctat w_nl vbe_low vbe_high vgs8_low vgs8_high step dvgs_slope" > blocks.txt
-foreach celsius {temps}
-  set temp=$celsius
-  op
-  let vr1 = v(s3)
-  let error = v(a) - v(b)
-  let vbe = v(xctat.r2top)
-  let vgs8 = v(r3top)
-  let copy_ctat = abs(@m.xsum.xm1.msky130_fd_pr__pfet_01v8_lvt[id])
-  let copy_nl = abs(@m.xsum.xm2.msky130_fd_pr__pfet_01v8_lvt[id])
-  let copy_ptat = abs(@m.xsum.xm3.msky130_fd_pr__pfet_01v8_lvt[id])
-  let per_amp = v(vref_sum) / (copy_ctat + copy_nl + copy_ptat)
-  let w_ptat = per_amp * copy_ptat / vr1
-  let w_ctat = per_amp * copy_ctat / vbe
-  let w_nl = per_amp * copy_nl / vgs8
-  let vbe_low = v(xctat_low.r2top)
-  let vbe_high = v(xctat_high.r2top)
-  let vgs8_low = v(xs_low)
-  let vgs8_high = v(xs_high)
-  let step = (v(a_48) - v(b_48) - v(a_16) + v(b_16)) / 32
-  let dvgs_slope = (v(a_48) - v(b_48) + v(s3_48) - v(a_16) + v(b_16) - v(s3_16)) / ln(v(s3_48) / v(s3_16))
-  echo "$celsius $&vr1 $&error $&vbe $&vgs8 $&w_ptat $&w_ctat $&w_nl $&vbe_low $&vbe_high $&vgs8_low $&vgs8_high $&step $&dvgs_slope" >> blocks.txt
-end
+set wr_singlescale
+set wr_vecnames
+* Only what the table needs is saved: with every node saved the sweep took twice as long.
+save v(s3) v(a) v(b) v(xctat.r2top) v(r3top) v(vref_sum) v(xctat_low.r2top) v(xctat_high.r2top)
+save v(xs_low) v(xs_high) v(a_48) v(b_48) v(a_16) v(b_16) v(s3_16) v(s3_48)
+save @m.xsum.xm1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xsum.xm2.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xsum.xm3.msky130_fd_pr__pfet_01v8_lvt[id]
+dc temp {first} {last} {step}
+let vr1 = v(s3)
+let error = v(a) - v(b)
+let vbe = v(xctat.r2top)
+let vgs8 = v(r3top)
+let copy_ctat = abs(@m.xsum.xm1.msky130_fd_pr__pfet_01v8_lvt[id])
+let copy_nl = abs(@m.xsum.xm2.msky130_fd_pr__pfet_01v8_lvt[id])
+let copy_ptat = abs(@m.xsum.xm3.msky130_fd_pr__pfet_01v8_lvt[id])
+let per_amp = v(vref_sum) / (copy_ctat + copy_nl + copy_ptat)
+let w_ptat = per_amp * copy_ptat / vr1
+let w_ctat = per_amp * copy_ctat / vbe
+let w_nl = per_amp * copy_nl / vgs8
+let vbe_low = v(xctat_low.r2top)
+let vbe_high = v(xctat_high.r2top)
+let vgs8_low = v(xs_low)
+let vgs8_high = v(xs_high)
+let step = (v(a_48) - v(b_48) - v(a_16) + v(b_16)) / 32
+let dvgs_slope = (v(a_48) - v(b_48) + v(s3_48) - v(a_16) + v(b_16) - v(s3_16)) / ln(v(s3_48) / v(s3_16))
+wrdata blocks.txt vr1 error vbe vgs8 w_ptat w_ctat w_nl vbe_low vbe_high vgs8_low vgs8_high step dvgs_slope
 .endc
 .end
 """
@@ -224,7 +226,8 @@ def read_table(path, columns, every_row_a_temperature=True):
         lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
     except OSError as error:
         raise BenchError(f"cannot read {path}: {error.strerror}")
-    if not lines or [name.lower() for name in lines[0]] != list(columns):
+    # the first column is the temperature, whatever ngspice calls its sweep
+    if not lines or [name.lower() for name in lines[0][1:]] != list(columns[1:]):
         raise BenchError(f"{path} does not start with the header {' '.join(columns)}")
     rows = []
     for number, fields in enumerate(lines[1:], start=2):
@@ -272,7 +275,6 @@ def fit_parameters(blocks):
     """Model parameters from the block table, in the model's own names."""
     temps = blocks["temp"]
     ut = thermal_voltage(temps)
-    at_nom = list(temps).index(TNOM)
 
     # PTAT pair and amplifier
     slope_factor = (blocks["vr1"] + blocks["error"]) / (ut * np.log(8))
@@ -284,9 +286,9 @@ def fit_parameters(blocks):
     # pnp and M8 on the core's bias, and their slope against bias
     vg0, veb0, eta_eb = fit_junction(temps, blocks["vbe"])
     vx0, vgs0, eta_gs = fit_junction(temps, blocks["vgs8"])
-    log_step = ut[at_nom] * np.log(BIAS_STEP)
-    n_eb = (blocks["vbe_high"][at_nom] - blocks["vbe_low"][at_nom]) / log_step
-    n8 = (blocks["vgs8_high"][at_nom] - blocks["vgs8_low"][at_nom]) / log_step
+    log_step = ut * np.log(BIAS_STEP)
+    n_eb = float(np.interp(TNOM, temps, (blocks["vbe_high"] - blocks["vbe_low"]) / log_step))
+    n8 = float(np.interp(TNOM, temps, (blocks["vgs8_high"] - blocks["vgs8_low"]) / log_step))
 
     parameters = {
         "vg0": vg0, "veb0": veb0, "eta_eb": eta_eb, "n_eb": n_eb,
@@ -381,7 +383,8 @@ def main(argv=None):
     temps = " ".join(str(t) for t in TEMPS)
     try:
         run_ngspice(("blocks.sp", BLOCKS_DECK.format(
-            header=header, netlist=netlist, vdd=vdd, temps=temps, ifit=I_FIT, bias_step=BIAS_STEP,
+            header=header, netlist=netlist, vdd=vdd, first=TEMPS[0], last=TEMPS[-1], step=TEMPS[1] - TEMPS[0],
+            ifit=I_FIT, bias_step=BIAS_STEP,
             r4_string=resistor_string("r4", R4_UNITS), step_cores=step_core(16) + "\n" + step_core(48))), workdir)
         blocks = read_table(Path(workdir) / "blocks.txt", BLOCK_COLUMNS)
         parameters = fit_parameters(blocks)

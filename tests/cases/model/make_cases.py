@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 HERE = Path(__file__).resolve().parent
-TEMPS = np.array([-40, -25, -10, 5, 20, 27, 35, 50, 65, 80, 95, 110, 125], float)
+TEMPS = np.arange(-40, 126, 15, dtype=float)
 HEADER = "temp vr1 error vbe vgs8 w_ptat w_ctat w_nl vbe_low vbe_high vgs8_low vgs8_high step dvgs_slope"
 
 
