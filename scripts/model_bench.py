@@ -37,8 +37,8 @@ PLAUSIBLE = {
     "dvgs_slope": (-0.06, 0.02),
     "vref": (0.8, 1.2),
 }
-BLOCK_COLUMNS = ("temp", "vr1", "error", "vbe", "vgs8", "w_ptat", "w_ctat", "w_nl",
-                 "vbe_low", "vbe_high", "vgs8_low", "vgs8_high", "step", "dvgs_slope")
+BLOCK_COLUMNS = ("temp", "vr1", "error", "vbe", "vgs8", "w_ptat", "w_ctat", "w_nl", "step", "dvgs_slope")
+BIAS_COLUMNS = ("temp", "vbe_low", "vbe_high", "vgs8_low", "vgs8_high")
 
 
 class BenchError(Exception):
@@ -62,8 +62,10 @@ xtrim vdd 0 0 0 0 0 0 0 0 0 vdd iref trim_p trim_n pg_ptat pcas eurvane_trim
 xres 0 s3 r3top eurvane_r13
 
 * PTAT CORES AT CODES 16 AND 48, FOR THE TRIM STEP
-* Their DACs take their reference from 1 V over a string like R4, the same for
-* both, and their latches are held open on the code.
+* Their DACs take their reference from 1 V over a string like R4, the same for both,
+* and their code through the search select (CAL of the trim block high, the
+* amplifier's own CAL low), with the half-step cell on in both. Latches held open on
+* the code sent every point of the sweep through gmin stepping.
 Vr4 r4top 0 dc 1
 Vr4sense r4top r4_0 dc 0
 {r4_string}
@@ -78,8 +80,47 @@ xnl vdd 0 pg_ptat pcas r3top r3top pg_nl eurvane_nl
 * 0.3 to 0.5% only at the generators' own gate and drain voltages.
 xsum vdd 0 pg_ptat pg_ctat pg_nl pcas vref_sum iref eurvane_sum
 
+.control
+set num_threads=1
+set numdgt=10
+set wr_singlescale
+set wr_vecnames
+* Only what the table needs is saved: with every node saved the sweep took twice as long.
+save v(s3) v(a) v(b) v(xctat.r2top) v(r3top) v(vref_sum)
+save v(a_48) v(b_48) v(a_16) v(b_16) v(s3_16) v(s3_48)
+save @m.xsum.xm1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xsum.xm2.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xsum.xm3.msky130_fd_pr__pfet_01v8_lvt[id]
+dc temp {first} {last} {step}
+let vr1 = v(s3)
+let error = v(a) - v(b)
+let vbe = v(xctat.r2top)
+let vgs8 = v(r3top)
+let copy_ctat = abs(@m.xsum.xm1.msky130_fd_pr__pfet_01v8_lvt[id])
+let copy_nl = abs(@m.xsum.xm2.msky130_fd_pr__pfet_01v8_lvt[id])
+let copy_ptat = abs(@m.xsum.xm3.msky130_fd_pr__pfet_01v8_lvt[id])
+let per_amp = v(vref_sum) / (copy_ctat + copy_nl + copy_ptat)
+let w_ptat = per_amp * copy_ptat / vr1
+let w_ctat = per_amp * copy_ctat / vbe
+let w_nl = per_amp * copy_nl / vgs8
+let step = (v(a_48) - v(b_48) - v(a_16) + v(b_16)) / 32
+let dvgs_slope = (v(a_48) - v(b_48) + v(s3_48) - v(a_16) + v(b_16) - v(s3_16)) / ln(v(s3_48) / v(s3_16))
+wrdata blocks.txt vr1 error vbe vgs8 w_ptat w_ctat w_nl step dvgs_slope
+.endc
+.end
+"""
+
+BIAS_DECK = """Eurvane model parameters: pnp and M8 at two PTAT biases
+.include {header}
+.include {netlist}
+.param vdd={vdd}
+
+Vsupply vdd 0 dc {vdd}
+
 * PNP AND M8 AT TWO PTAT BIASES
-* Each bias is a unit under its cascode, as the generators' own copies are.
+* Each bias is a unit under its cascode, as the generators' own copies are, with a
+* cascode bias diode like the PTAT generator's.
+Bcas pcas 0 i = {ifit} * (temper + 273.15) / 300.15
+Xcas pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=3 nf=1
 xctat_low vdd 0 pg_low pcas ctat_low ctat_low eurvane_ctat
 xctat_high vdd 0 pg_high pcas ctat_high ctat_high eurvane_ctat
 xnl_low vdd 0 pg_low_n pcas xs_low xs_low pg_nl_low eurvane_nl
@@ -102,32 +143,14 @@ Bbias_high_n pg_high_n 0 i = {ifit} * {bias_step} * (temper + 273.15) / 300.15
 .control
 set num_threads=1
 set numdgt=10
-set wr_singlescale
-set wr_vecnames
-* Only what the table needs is saved: with every node saved the sweep took twice as long.
-save v(s3) v(a) v(b) v(xctat.r2top) v(r3top) v(vref_sum) v(xctat_low.r2top) v(xctat_high.r2top)
-save v(xs_low) v(xs_high) v(a_48) v(b_48) v(a_16) v(b_16) v(s3_16) v(s3_48)
-save @m.xsum.xm1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xsum.xm2.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xsum.xm3.msky130_fd_pr__pfet_01v8_lvt[id]
-dc temp {first} {last} {step}
-let vr1 = v(s3)
-let error = v(a) - v(b)
-let vbe = v(xctat.r2top)
-let vgs8 = v(r3top)
-let copy_ctat = abs(@m.xsum.xm1.msky130_fd_pr__pfet_01v8_lvt[id])
-let copy_nl = abs(@m.xsum.xm2.msky130_fd_pr__pfet_01v8_lvt[id])
-let copy_ptat = abs(@m.xsum.xm3.msky130_fd_pr__pfet_01v8_lvt[id])
-let per_amp = v(vref_sum) / (copy_ctat + copy_nl + copy_ptat)
-let w_ptat = per_amp * copy_ptat / vr1
-let w_ctat = per_amp * copy_ctat / vbe
-let w_nl = per_amp * copy_nl / vgs8
+set temp={tnom}
+op
 let vbe_low = v(xctat_low.r2top)
 let vbe_high = v(xctat_high.r2top)
 let vgs8_low = v(xs_low)
 let vgs8_high = v(xs_high)
-let step = (v(a_48) - v(b_48) - v(a_16) + v(b_16)) / 32
-let dvgs_slope = (v(a_48) - v(b_48) + v(s3_48) - v(a_16) + v(b_16) - v(s3_16)) / ln(v(s3_48) / v(s3_16))
-wrdata blocks.txt vr1 error vbe vgs8 w_ptat w_ctat w_nl vbe_low vbe_high vgs8_low vgs8_high step dvgs_slope
+echo "temp vbe_low vbe_high vgs8_low vgs8_high" > bias.txt
+echo "{tnom} $&vbe_low $&vbe_high $&vgs8_low $&vgs8_high" >> bias.txt
 .endc
 .end
 """
@@ -169,14 +192,14 @@ def resistor_string(name, units):
 
 
 def step_core(code):
-    """A PTAT core whose latches are held open on code, so the DAC takes it in DC."""
+    """A PTAT core whose DAC takes code through the search select, in DC."""
     bits = " ".join("vdd" if (code >> bit) & 1 else "0" for bit in range(5, -1, -1))
     return "\n".join([
         f"xstart_{code} vdd 0 pg_{code} sense_{code} kick_{code} eurvane_startup",
         f"xptat_{code} vdd 0 pg_{code} pcas_{code} a_{code} b_{code} s3_{code} sense_{code} eurvane_ptat",
         f"xamp_{code} vdd 0 a_{code} b_{code} pg_{code} pg_{code} pcas_{code} 0 vdd 0 vdd sign_{code} "
         f"trim_p_{code} trim_n_{code} eurvane_ptat_amp",
-        f"xtrim_{code} vdd 0 {bits} 0 vdd 0 iref_{code} trim_p_{code} trim_n_{code} pg_{code} pcas_{code} eurvane_trim",
+        f"xtrim_{code} vdd 0 {bits} vdd 0 vdd iref_{code} trim_p_{code} trim_n_{code} pg_{code} pcas_{code} eurvane_trim",
         f"xres_{code} 0 s3_{code} r3_{code} eurvane_r13",
         f"Firef_{code} 0 iref_{code} Vr4sense 1",
     ])
@@ -220,7 +243,7 @@ def sweep_instances():
 
 
 # TABLES
-def read_table(path, columns, every_row_a_temperature=True):
+def read_table(path, columns, every_row_a_temperature=True, windows=True):
     """Columns of a whitespace table with a header line, every temperature present."""
     try:
         lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
@@ -244,7 +267,7 @@ def read_table(path, columns, every_row_a_temperature=True):
         raise BenchError(f"{path} does not hold exactly the temperatures {TEMPS}")
     table = {name: data[:, index] for index, name in enumerate(columns)}
     for name, values in table.items():
-        if name in PLAUSIBLE:
+        if windows and name in PLAUSIBLE:
             low, high = PLAUSIBLE[name]
             if values.min() < low or values.max() > high:
                 raise BenchError(f"{path} {name} leaves {low:g} to {high:g}, outside the one operating state")
@@ -271,7 +294,7 @@ def fit_polynomial(celsius, values, order):
     return np.polynomial.polynomial.polyfit(offset, values, order)
 
 
-def fit_parameters(blocks):
+def fit_parameters(blocks, bias):
     """Model parameters from the block table, in the model's own names."""
     temps = blocks["temp"]
     ut = thermal_voltage(temps)
@@ -286,9 +309,11 @@ def fit_parameters(blocks):
     # pnp and M8 on the core's bias, and their slope against bias
     vg0, veb0, eta_eb = fit_junction(temps, blocks["vbe"])
     vx0, vgs0, eta_gs = fit_junction(temps, blocks["vgs8"])
-    log_step = ut * np.log(BIAS_STEP)
-    n_eb = float(np.interp(TNOM, temps, (blocks["vbe_high"] - blocks["vbe_low"]) / log_step))
-    n8 = float(np.interp(TNOM, temps, (blocks["vgs8_high"] - blocks["vgs8_low"]) / log_step))
+    if tuple(bias["temp"]) != (TNOM,):
+        raise BenchError(f"the bias table is not one row at {TNOM:g} C")
+    log_step = float(thermal_voltage(TNOM)) * np.log(BIAS_STEP)
+    n_eb = float((bias["vbe_high"][0] - bias["vbe_low"][0]) / log_step)
+    n8 = float((bias["vgs8_high"][0] - bias["vgs8_low"][0]) / log_step)
 
     parameters = {
         "vg0": vg0, "veb0": veb0, "eta_eb": eta_eb, "n_eb": n_eb,
@@ -384,10 +409,12 @@ def main(argv=None):
     try:
         run_ngspice(("blocks.sp", BLOCKS_DECK.format(
             header=header, netlist=netlist, vdd=vdd, first=TEMPS[0], last=TEMPS[-1], step=TEMPS[1] - TEMPS[0],
-            ifit=I_FIT, bias_step=BIAS_STEP,
             r4_string=resistor_string("r4", R4_UNITS), step_cores=step_core(16) + "\n" + step_core(48))), workdir)
         blocks = read_table(Path(workdir) / "blocks.txt", BLOCK_COLUMNS)
-        parameters = fit_parameters(blocks)
+        run_ngspice(("bias.sp", BIAS_DECK.format(
+            header=header, netlist=netlist, vdd=vdd, tnom=TNOM, ifit=I_FIT, bias_step=BIAS_STEP)), workdir)
+        bias = read_table(Path(workdir) / "bias.txt", BIAS_COLUMNS, every_row_a_temperature=False)
+        parameters = fit_parameters(blocks, bias)
         code = best_code(parameters, corner_temp)
         Path(workdir, "parameters.txt").write_text(
             "".join(f"{name} {value:.9g}\n" for name, value in parameters.items()))
@@ -397,8 +424,9 @@ def main(argv=None):
         run_ngspice(("model.sp", SWEEP_DECK.format(
             vdd=vdd, instances=instances, echoes=echoes, parameters=model_parameters(parameters),
             osdi=Path(args.osdi).resolve(), temps=temps)), workdir)
+        # the far codes of a slipped circuit may leave the window, and still give a figure
         model = searched_curve(read_table(Path(workdir) / "sweep.txt", ("temp", "code", "vref"),
-                                          every_row_a_temperature=False), code)
+                                          every_row_a_temperature=False, windows=False), code)
 
         run_ngspice(("transistors.sp", TRANSISTOR_DECK.format(
             header=header, netlist=netlist, top=top_level(workdir), vdd=vdd, code=code,

@@ -15,9 +15,14 @@ def read_good():
     return model_bench.read_table(CASES / "blocks_good.txt", model_bench.BLOCK_COLUMNS)
 
 
+def read_bias():
+    return model_bench.read_table(CASES / "bias_good.txt", model_bench.BIAS_COLUMNS,
+                                  every_row_a_temperature=False)
+
+
 # FITS
 def test_fit_returns_the_parameters_the_table_was_written_from():
-    parameters = model_bench.fit_parameters(read_good())
+    parameters = model_bench.fit_parameters(read_good(), read_bias())
     assert parameters["n0"] == pytest.approx(1.25, abs=1e-6)
     assert parameters["n1"] == pytest.approx(2e-4, rel=1e-3)
     assert parameters["vos"] == pytest.approx(-1e-3, abs=1e-9)
@@ -114,6 +119,13 @@ def test_box_tc_of_a_straight_millivolt():
 def test_a_damaged_table_fails(name):
     with pytest.raises(model_bench.BenchError):
         model_bench.read_table(CASES / name, model_bench.BLOCK_COLUMNS)
+
+
+def test_a_bias_table_at_another_temperature_fails():
+    bias = read_bias()
+    bias["temp"] = bias["temp"] + 1
+    with pytest.raises(model_bench.BenchError):
+        model_bench.fit_parameters(read_good(), bias)
 
 
 def test_a_table_with_other_columns_fails():

@@ -7,7 +7,7 @@ import numpy as np
 
 HERE = Path(__file__).resolve().parent
 TEMPS = np.arange(-40, 126, 15, dtype=float)
-HEADER = "temp vr1 error vbe vgs8 w_ptat w_ctat w_nl vbe_low vbe_high vgs8_low vgs8_high step dvgs_slope"
+HEADER = "temp vr1 error vbe vgs8 w_ptat w_ctat w_nl step dvgs_slope"
 
 
 def good_rows():
@@ -21,16 +21,21 @@ def good_rows():
     vgs8 = 0.75 - (0.75 - 0.45) * ratio + 1.0 * ut * np.log(ratio)
     rows = []
     for k, celsius in enumerate(TEMPS):
-        vbe_high = vbe[k] + 1.05 * ut[k] * np.log(1.1)
-        vgs8_high = vgs8[k] + 1.5 * ut[k] * np.log(1.1)
         rows.append(f"{int(celsius)} {vr1[k]:.9g} {error[k]:.9g} {vbe[k]:.9g} {vgs8[k]:.9g} 6.1 0.47 0.56 "
-                    f"{vbe[k]:.9g} {vbe_high:.9g} {vgs8[k]:.9g} {vgs8_high:.9g} 0.00055 -0.014")
+                    "0.00055 -0.014")
     return rows
+
+
+def bias_rows():
+    """pnp and M8 at 27 C at two biases a factor 1.1 apart, slopes 1.05 and 1.5."""
+    ut = 8.617333262e-5 * 300.15
+    return [f"27 0.74 {0.74 + 1.05 * ut * np.log(1.1):.9g} 0.45 {0.45 + 1.5 * ut * np.log(1.1):.9g}"]
 
 
 def main():
     rows = good_rows()
     (HERE / "blocks_good.txt").write_text("\n".join([HEADER] + rows) + "\n")
+    (HERE / "bias_good.txt").write_text("\n".join(["temp vbe_low vbe_high vgs8_low vgs8_high"] + bias_rows()) + "\n")
 
     garbled = list(rows)
     garbled[1] = garbled[1].replace(" 6.1 ", " 6.1x ", 1)
