@@ -197,7 +197,7 @@ that shows the fix; a row name refers to ``signoff/eurvane.toml``.
      - A model with the summing weights taken from the unit counts (61/130, 61/109 and 61/10) was 5.9 mV off the transistors at tt. The summing copies sit at VDS 0.262 V against a Vdsat of 0.254 V and copy 0.2 to 0.5% low, and node B leaks 0.9% of the unit current at 125 C.
      - moderate
      - The model testbench runs the summing mirror on the generators' own gates and takes each weight, as a quadratic in temperature, from its copy's share of VREF. The copies' accuracy itself was left as it is, since it moves VREF by less than 0.5% and the TC rows hold.
-     - row model at every corner (at most 0.74 mV in the runs before CI)
+     - row model at every corner (0.43 to 0.71 mV in the CI run of commit 36ac997)
    * - 28
      - The trim reaches VR1 only in part: from code 16 to 48 the input error moves 17.4 mV and VR1 14.3 mV, because the pair's VGS difference rises as the current falls in moderate inversion. A model with VR1 = n UT ln 8 - error was 1.65 mV off on code 34.
      - minor

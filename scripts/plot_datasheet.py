@@ -70,7 +70,7 @@ def plot_temperature(runs, models, output):
 def plot_trim(folder, output):
     sweep = model_sweep(folder)
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
-    for celsius in (-40, 27, 125):
+    for celsius in (-40, 20, 125):
         points = sweep[sweep["temp"] == celsius]
         axes.plot(points["code"], points["vref"], marker=".", markersize=3, label=f"{celsius} C")
     axes.set_xlabel("Trim code")
@@ -98,7 +98,7 @@ def plot_powerup(folder, output):
     axes.plot(time_us, data["cal_done"], label="CAL_DONE", linestyle="--")
     axes.set_xlabel("Time (us)")
     axes.set_ylabel("V")
-    half = data["vdd"] / 2
+    half = data["vdd"].max() / 2
     code = sum((data[f"trim{bit}"] > half) * (1 << bit) for bit in range(6))
     code_axes = axes.twinx()
     code_axes.step(time_us, code, where="post", color="grey", linewidth=0.8, label="TRIM code")

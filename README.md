@@ -36,16 +36,18 @@ through a 6-bit current trim at every power-up.
 
 ## Results
 
-The table is `spec/table.md` of the CI run (`bash .ci/run` in a clean clone of commit c56176e,
-with an empty HOME, on 8 cores), whose verdict was `SIGNOFF OPEN`; the earlier CI run of c723f8f gave the same
-table. The drawn core
-(eurvane_ptat, eurvane_ptat_amp, eurvane_nl and eurvane_r13) is simulated from its
-extracted netlist with wiring capacitance, and the other blocks from their schematics, so
-signoff labels every whole-circuit figure "on the schematic"; the pair row runs on the
-drawn eurvane_ptat alone. Each drawn leaf passed its own configuration (DRC, LVS and its
-row) in the same run. The six rows with no figure have no testbench yet (the Verilog-A
-model, the controller's bench around it, its reset test and its flow), and they stand in
-`signoff/pending` with the other open items. Rows marked stretch gate nothing.
+The table is `spec/table.md` of the CI run (`bash .ci/run` in a clean clone of commit
+36ac997, with an empty HOME, on 8 cores: 25.3 minutes and 167 CPU minutes), whose verdict
+was `SIGNOFF PASS` for signoff/eurvane.toml and for each drawn leaf's own configuration.
+The drawn core (eurvane_ptat, eurvane_ptat_amp, eurvane_nl and eurvane_r13) is simulated
+from its extracted netlist with wiring capacitance, and the other blocks from their
+schematics, so signoff labels every whole-circuit figure "on the schematic"; the pair row
+runs on the drawn eurvane_ptat alone. The model rows compare the Verilog-A model, fitted
+at each corner, with the same whole circuit. The controller rows come from the Icarus
+reset test, the calbench around the model and the stock OpenROAD flow. Rows marked
+stretch gate nothing; TC at typical (15.1 ppm/C against 12) is the one missed. The four
+planted faults (a CTAT start-up slip, a summing-mirror slip that moves the model's TC, a
+controller slip and a layout short in eurvane_r13) were each caught. Nothing is pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -58,19 +60,19 @@ model, the controller's bench around it, its reset test and its flow), and they 
 | box-method TC at typical (stretch) | at most 12 | 15.131 | ppm/C | tt | 15.131 | 15.131 | missed on the schematic (stretch) |
 | VREF at 27 C after calibration | at least 0.97, at most 1.03 | 0.9907 | V | ff_hot | 0.9907 | 1.0043 | met on the schematic |
 | DC supply rejection, 1.62 to 1.98 V | at least 46 | 49.188 | dB | ss_cold | 49.188 | 59.085 | met on the schematic |
-| 3-sigma VREF spread at 27 C after calibration (sigma/mean at most 2%/3) | at most 0.0066667 | 0.0045785 |  | tt, sigma/mean of 30 samples | 0.0045785 | 0.0045785 | met on the schematic |
-| VREF spread at 27 C before calibration (sigma/mean, printed) | no limit | 0.005154 |  | tt, sigma/mean of 30 samples | 0.005154 | 0.005154 | measured on the schematic (stretch) |
-| PTAT amplifier input error after calibration (stretch) | at most 0.5 | 0.26618 | mV | tt sample 22 | 0.0064572 | 0.26618 | met on the schematic (stretch) |
+| 3-sigma VREF spread at 27 C after calibration (sigma/mean at most 2%/3) | at most 0.0066667 | 0.0049748 |  | tt, sigma/mean of 30 samples | 0.0049748 | 0.0049748 | met on the schematic |
+| VREF spread at 27 C before calibration (sigma/mean, printed) | no limit | 0.0052326 |  | tt, sigma/mean of 30 samples | 0.0052326 | 0.0052326 | measured on the schematic (stretch) |
+| PTAT amplifier input error after calibration (stretch) | at most 0.5 | 0.29432 | mV | tt sample 11 | 0.0010512 | 0.29432 | met on the schematic (stretch) |
 | PTAT loop phase margin | at least 50 | 57.893 | deg | ss_hot | 57.893 | 64.934 | met on the schematic |
 | nonlinear loop phase margin | at least 50 | 82.142 | deg | ff_hot | 82.142 | 86.097 | met on the schematic |
 | CTAT loop phase margin | at least 50 | 67.339 | deg | ss_cold | 67.339 | 71.783 | met on the schematic |
-| output noise 0.1 to 10 Hz, estimated from .noise (printed) | no limit | 30.264 | uVrms | tt | 30.264 | 30.264 | measured on the schematic (stretch) |
-| Verilog-A VREF(T) against the transistors, -40 to 125 C | at most 2 |  | mV |  |  |  | not measured |
-| controller self-checking bench around the model: failures | at most 0 |  |  |  |  |  | not measured |
-| Icarus reset test: unknown outputs | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| routing violations after detailed route | at most 0 |  |  |  |  |  | not measured |
+| output noise 0.1 to 10 Hz, estimated from .noise (printed) | no limit | 30.279 | uVrms | tt | 30.279 | 30.279 | measured on the schematic (stretch) |
+| Verilog-A VREF(T) against the transistors, -40 to 125 C | at most 2 | 0.71 | mV | fs_hot | 0.428 | 0.71 | met on the schematic |
+| controller self-checking bench around the model: failures | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Icarus reset test: unknown outputs | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack, slow and fast corners, 5% derate | at least 0 | 19.99 | ns | tt | 19.99 | 19.99 | met |
+| worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.12573 | ns | tt | 0.12573 | 0.12573 | met |
+| routing violations after detailed route | at most 0 | 0 |  | tt | 0 | 0 | met |
 | latched code after release against the searched code, with an input shift of about 9 mV | at least 0, at most 0 | 0 | LSB | tt tramp=10u | 0 | 0 | met on the schematic |
 | VREF while PGOOD is low after a fall during the search, against VREF before the search | at least -1, at most 1 | 0.001 | mV | tt | 0.001 | 0.001 | met on the schematic |
 | calibration completes again after PGOOD returns | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
@@ -81,9 +83,9 @@ model, the controller's bench around it, its reset test and its flow), and they 
 | PTAT amplifier input error at code 0 from the low-current state, worst of -40, 27 and 125 C | at most -16 | -16.116 | mV | ss_cold | -17.27 | -16.116 | met on the schematic |
 | PTAT amplifier input error at code 63 from the low-current state, worst of -40, 27 and 125 C | at least 15.5 | 15.744 | mV | ss_cold | 15.744 | 17.194 | met on the schematic |
 | drift of the input error at code 32 over -40, 27 and 125 C | at most 0.2 | 0.085474 | mV | fs_hot | 0.004336 | 0.085474 | met on the schematic |
-| PTAT amplifier input offset at code 32, closed loop, sigma over mismatch samples (3 sigma at most 3.5 mV) | at most 1.1667 | 0.59572 | mV | tt, sigma of 30 samples | 0.59572 | 0.59572 | met on the schematic |
-| box-method TC after calibration at the power-up temperature, every mismatch sample | at most 50 | 49.319 | ppm/C | tt sample 4 | 12.456 | 49.319 | met on the schematic |
-| PTAT amplifier input error on the searched code, peak to peak over -40 to 125 C, every mismatch sample | at most 0.7 | 0.23538 | mV | tt sample 21 | 0.011054 | 0.23538 | met on the schematic |
+| PTAT amplifier input offset at code 32, closed loop, sigma over mismatch samples (3 sigma at most 3.5 mV) | at most 1.1667 | 0.60376 | mV | tt, sigma of 30 samples | 0.60376 | 0.60376 | met on the schematic |
+| box-method TC after calibration at the power-up temperature, every mismatch sample | at most 50 | 44.847 | ppm/C | tt sample 4 | 13.114 | 44.847 | met on the schematic |
+| PTAT amplifier input error on the searched code, peak to peak over -40 to 125 C, every mismatch sample | at most 0.7 | 0.24085 | mV | tt sample 21 | 0.016802 | 0.24085 | met on the schematic |
 | VGS difference of the subthreshold pair at its bias, sigma over mismatch samples | at most 0.5 | 0.30297 | mV | tt, sigma of 30 samples | 0.30297 | 0.30297 | met |
 | searched code against the centred code 37, input half an LSB from both boundaries | at least 0, at most 0 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | input error at code 37 after the centring shift, in LSB (the decision row's premise) | at least -0.1, at most 0.1 | 0.04703 | LSB | ss_cold | 0.026797 | 0.04703 | met on the schematic |
@@ -91,6 +93,7 @@ model, the controller's bench around it, its reset test and its flow), and they 
 | nonlinear loop released with M8 and its follower off: R3 current after 30 us against the operating point | at least 0.99, at most 1.01 | 1 |  | tt | 1 | 1 | met on the schematic |
 | noise bench: operating-point quantities outside the loops' one state (VREF, PTAT unit, R2 drivers, nonlinear current, CTAT pair balance) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | stability bench: operating-point quantities outside the loops' one state, over its six ac runs | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| box-method TC of the model, -40 to 125 C, on the code that its own search keeps at the corner temperature | at most 50 | 23.08 | ppm/C | ff_hot | 12.672 | 23.08 | met on the schematic |
 
 ## Tools
 

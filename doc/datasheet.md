@@ -6,20 +6,17 @@ comparators of a microcontroller, and it nulls its PTAT amplifier's offset with 
 trim at every power-up. Three currents are summed into one res_high_po resistor R4, so
 that the T ln(T) term of the pnp's VEB is cancelled by the VGS of a subthreshold NMOS.
 
-Every figure below is simulated, and each names its source:
-- extracted core: the whole circuit in ngspice, with the drawn leaves (the PTAT
-  generator, its amplifier, the nonlinear generator and the R1 and R3 array) as extracted
-  netlists with wiring capacitance, and the other blocks as schematics with junction
-  areas and estimated wire loads. signoff labels these figures "on the schematic",
-  because not every block is drawn;
-- drawn leaf: one drawn leaf alone, from its extracted netlist;
-- model: the Verilog-A model `model/eurvane.va`, fitted at each corner to block
-  simulations of the same corner;
-- RTL and flow: the controller in Icarus, in ngspice around the model, and through the
-  stock OpenROAD flow.
+Every figure below is simulated, and each names its source.
 
-Unless a figure names another run, it comes from the CI run of commit CI_COMMIT
-(`bash .ci/run` in a clean clone with an empty HOME, CI_MINUTES minutes on 8 cores).
+| Source | What is simulated |
+|---|---|
+| extracted core | the whole circuit in ngspice, with the drawn leaves (the PTAT generator, its amplifier, the nonlinear generator and the R1 and R3 array) as extracted netlists with wiring capacitance and the other blocks as schematics with junction areas and estimated wire loads (signoff labels these figures "on the schematic", because not every block is drawn) |
+| drawn leaf | one drawn leaf alone, from its extracted netlist |
+| model | the Verilog-A model `model/eurvane.va`, fitted at each corner to block simulations of the same corner |
+| RTL, flow | the controller in Icarus, in ngspice around the model, and through the stock OpenROAD flow |
+
+Unless a figure names another run, it comes from the CI run of commit 36ac997
+(`bash .ci/run` in a clean clone with an empty HOME, 25.3 minutes on 8 cores).
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C),
 ff_hot (1.98 V, 125 C) and fs_hot (1.62 V, 125 C), with high resistors and capacitors at
 the slow and fs corners and low ones at ff. Every part calibrates at its corner's own
@@ -74,11 +71,11 @@ it reads unknown from power-on until the first clock edge; the DAC does not use 
 
 | Check of the controller | Result | Source |
 |---|---|---|
-| Unknown or floating outputs after reset, at 1206 sampled edges, with PGOOD falling in each of the 11 steps | CI_RESET | RTL in Icarus (reset test) |
-| Failed checks of the calbench, 41 runs and 361 checks | CI_CALBENCH | RTL in ngspice around the model |
-| Worst setup slack, slow (ss 100 C 1.60 V) and fast (ff -40 C 1.95 V) corners, 5% derate | CI_SETUP ns | flow |
-| Worst hold slack, same corners | CI_HOLD ns | flow |
-| Violations after detailed route | CI_ROUTE | flow |
+| Unknown or floating outputs after reset, at 1206 sampled edges, with PGOOD falling in each of the 11 steps | 0 | RTL in Icarus (reset test) |
+| Failed checks of the calbench, 41 runs and 361 checks | 0 | RTL in ngspice around the model |
+| Worst setup slack, slow (ss 100 C 1.60 V) and fast (ff -40 C 1.95 V) corners, 5% derate | 19.99 ns (the PGOOD bound; clocked paths have about 797 ns) | flow |
+| Worst hold slack, same corners | 0.126 ns (fast corner) | flow |
+| Violations after detailed route | 0 | flow |
 
 The calbench runs offsets over the whole trim range and beyond both ends (18 runs, 14 of
 them seeded), a PGOOD fall in every step of the sequence (10 runs), a second power-up,
@@ -94,7 +91,7 @@ in 1475 um2 of cells on a 70 x 70 um die, from `bash flow/run_flow.sh`.
 
 ## Power-good
 
-Before calibration VREF spreads by about 1.5% (3 sigma, from the sigma/mean of the raw
+Before calibration VREF spreads by about 1.6% (3 sigma, from the sigma/mean of the raw
 VREF in the electrical table); the first circuit spread by about 5.6%. A brown-out
 comparator referred to the untrimmed VREF can therefore hold PGOOD low near 1.62 V, and
 calibration would never start. PGOOD must come from a detector whose threshold holds
@@ -111,15 +108,15 @@ a nominal part searches code 34.
 | Quantity | Value | Source |
 |---|---|---|
 | Code at reset | 100000 | trim latches cleared by the kick |
-| Step at the amplifier input, codes 16 to 48, closed loop | CI_STEP mV per code at tt | extracted core, trim_sweep testbench |
-| Step at VREF, codes 16 to 48 | about -3.0 mV per code at tt | model, fitted at tt |
-| Step at -40 and 125 C against 27 C | CI_STEPRATIO over the five corners | extracted core, trim_sweep testbench |
-| Input error at codes 000000 and 111111, from a tenth of the normal current | CI_RANGE | extracted core, trim_sweep testbench |
-| Drift of the input error at code 100000 over -40 to 125 C | at most CI_SYSTEMATIC mV | extracted core, trim_sweep testbench |
+| Step at the amplifier input, codes 16 to 48, closed loop | 0.543 mV per code at tt | extracted core, trim_sweep testbench |
+| Step at VREF, codes 16 to 48 | -2.94 mV per code at tt and 20 C | model, fitted at tt |
+| Step at -40 and 125 C against 27 C | 0.975 to 0.994 at -40 C and 0.996 to 1.017 at 125 C over the five corners | extracted core, trim_sweep testbench |
+| Input error at codes 000000 and 111111, from a tenth of the normal current | -16.12 and +15.74 mV at worst (ss_cold), -17.27 and +17.19 mV at best | extracted core, trim_sweep testbench |
+| Drift of the input error at code 100000 over -40 to 125 C | at most 0.085 mV | extracted core, trim_sweep testbench |
 
 ![VREF against trim code](trim_tt.png)
 
-VREF against the trim code at -40, 27 and 125 C from the model fitted at tt (the model
+VREF against the trim code at -40, 20 and 125 C from the model fitted at tt (the model
 testbench's run at tt of the CI run). VR1 moves by only about 0.83 of the step at the
 amplifier input, because the pair's VGS difference rises as the trim lowers its current.
 
@@ -129,22 +126,22 @@ Limits are the specification's. Rows marked "own" are the project's own budgets.
 
 | Parameter | Condition | Value | Limit | Source |
 |---|---|---|---|---|
-| VREF after power-up and calibration | five corners, 10 and 100 us ramps, input shifted by about 9 mV | CI_FUNCTION V | 0.97 to 1.03 V | extracted core, powerup testbench |
-| Settling to 0.2% after VDD crosses 1.62 V | same | CI_STARTUP us | at most 150 us | extracted core, powerup testbench |
-| Supply current | tt, 1.8 V, 27 C | CI_IDD uA (includes the testbench's 0.3 uA shift current) | at most 80 uA | extracted core, powerup testbench |
-| VREF at 27 C after calibration | every corner | CI_VREF27 V | 0.97 to 1.03 V | extracted core, dc testbench |
-| Box TC, -40 to 125 C | tt / ss_cold / ss_hot / ff_hot / fs_hot | CI_TC ppm/C | at most 50 (12 at tt, stretch) | extracted core, dc testbench |
-| Box TC, every mismatch sample | tt, 30 samples | CI_TCSAMPLES ppm/C | at most 50 (own) | extracted core, dc testbench |
-| Drift of the trimmed input error, -40 to 125 C | tt, 30 samples | CI_DRIFT mV peak to peak | 0.7 mV (own) | extracted core, dc testbench |
-| DC supply rejection, 1.62 to 1.98 V | worst corner | CI_PSRR dB | at least 46 dB | extracted core, dc testbench |
-| VREF spread at 27 C, sigma/mean | tt, 30 samples, before / after calibration | CI_SPREAD | 3 sigma within 2% after calibration | extracted core, dc testbench |
-| Amplifier input error after calibration | tt, 30 samples | CI_RESIDUAL mV | 0.5 mV (stretch) | extracted core, dc testbench |
-| Amplifier input offset | tt, 30 samples | CI_OFFSET mV sigma | 3 sigma within 3.5 mV (own) | extracted core, offset testbench |
-| Subthreshold pair, sigma of the VGS difference | tt, 30 samples | CI_PAIR mV | at most 0.5 mV | drawn leaf eurvane_ptat, pair testbench |
-| Phase margin, PTAT / CTAT / nonlinear loop | every corner | CI_PM degrees at least | at least 50 degrees | extracted core, stability testbench |
-| Output noise 0.1 to 10 Hz | tt | CI_NOISE uVrms, an estimate from .noise | printed | extracted core, noise testbench |
-| VREF(T) of the model against the transistors, -40 to 125 C | every corner, on the code of the model's own search | CI_MODEL mV at most | at most 2 mV | model against extracted core, model testbench |
-| Box TC of the model | tt / ss_cold / ss_hot / ff_hot / fs_hot | CI_MODELTC ppm/C | at most 50 (own) | model, model testbench |
+| VREF after power-up and calibration | five corners, 10 and 100 us ramps, input shifted by about 9 mV | 0.9976 to 1.0121 V | 0.97 to 1.03 V | extracted core, powerup testbench |
+| Settling to 0.2% after VDD crosses 1.62 V | same | 70.5 to 72.9 us | at most 150 us | extracted core, powerup testbench |
+| Supply current | tt, 1.8 V, 27 C | 26.2 to 26.7 uA (includes the testbench's 0.3 uA shift current) | at most 80 uA | extracted core, powerup testbench |
+| VREF at 27 C after calibration | every corner | 0.9907 to 1.0043 V | 0.97 to 1.03 V | extracted core, dc testbench |
+| Box TC, -40 to 125 C | tt / ss_cold / ss_hot / ff_hot / fs_hot | 15.1 / 17.3 / 17.3 / 25.8 / 16.7 ppm/C | at most 50 (12 at tt, stretch) | extracted core, dc testbench |
+| Box TC, every mismatch sample | tt, 30 samples | 13.1 to 44.8 ppm/C | at most 50 (own) | extracted core, dc testbench |
+| Drift of the trimmed input error, -40 to 125 C | tt, 30 samples | 0.017 to 0.241 mV peak to peak | 0.7 mV (own) | extracted core, dc testbench |
+| DC supply rejection, 1.62 to 1.98 V | worst corner | 49.2 dB (ss_cold) | at least 46 dB | extracted core, dc testbench |
+| VREF spread at 27 C, sigma/mean | tt, 30 samples, before / after calibration | 0.523% / 0.497% (3 sigma 1.49% after) | 3 sigma within 2% after calibration | extracted core, dc testbench |
+| Amplifier input error after calibration | tt, 30 samples | 0.001 to 0.294 mV | 0.5 mV (stretch) | extracted core, dc testbench |
+| Amplifier input offset | tt, 30 samples | 0.604 mV sigma | 3 sigma within 3.5 mV (own) | extracted core, offset testbench |
+| Subthreshold pair, sigma of the VGS difference | tt, 30 samples | 0.303 mV | at most 0.5 mV | drawn leaf eurvane_ptat, pair testbench |
+| Phase margin, PTAT / CTAT / nonlinear loop | every corner | 57.9 / 67.3 / 82.1 degrees at least | at least 50 degrees | extracted core, stability testbench |
+| Output noise 0.1 to 10 Hz | tt | 30.3 uVrms, an estimate from .noise | printed | extracted core, noise testbench |
+| VREF(T) of the model against the transistors, -40 to 125 C | every corner, on the code of the model's own search | 0.43 to 0.71 mV | at most 2 mV | model against extracted core, model testbench |
+| Box TC of the model | tt / ss_cold / ss_hot / ff_hot / fs_hot | 13.9 / 14.5 / 14.5 / 23.1 / 12.7 ppm/C | at most 50 (own) | model, model testbench |
 
 The noise estimate comes from .noise on the operating point that the noise testbench
 checks. It is nearly all flicker noise, and the four extracted fingers of M4 give 55% of
@@ -170,7 +167,9 @@ when CAL falls.
 ![VREF over mismatch samples](vref_samples.png)
 
 VREF at 27 C over the 30 mismatch samples of the dc testbench at tt, before calibration
-(code 32) and after it (extracted core, CI run).
+(code 32) and after it (extracted core, CI run). The mean moves from 1.0002 to 0.9941 V,
+because calibration also nulls the amplifier's systematic offset of about -0.96 mV, and
+a nominal part searches code 34.
 
 ## Model
 
@@ -178,9 +177,10 @@ The model gives VREF = w_ctat VEB + w_nl VGS8 + w_ptat VR1 with VR1 = dVGS(I) - 
 where VEB and VGS8 are fitted as V0 - (V0 - Vnom) T/Tnom - eta UT ln(T/Tnom), dVGS as
 n(T) UT ln 8 falling with the pair's current, and the error as the amplifier's offset plus
 the trim step times (code - 32). The model testbench fits it at each corner to one block
-deck: the PTAT core held at code 32, two PTAT cores at codes 16 and 48 for the step, the
-CTAT and nonlinear generators on the core's bias, and the summing mirror on the
-generators' gates, over 13 temperatures. The summing copies sit close to saturation, so
+deck swept from -40 to 125 C in steps of 15 C: the PTAT core held at code 32, two PTAT
+cores at codes 16 and 48 for the step, the CTAT and nonlinear generators on the core's
+bias, and the summing mirror on the generators' gates. The pnp and M8 at two biases 10%
+apart, in a small deck at 27 C, give the slope with which they follow the PTAT current. The summing copies sit close to saturation, so
 they are simulated on the generators' own gate and drain voltages, and the comparison
 then tests the model's equations and fits more than the blocks apart. The model is
 continuous-time, so the calbench models the trim latches and the code select in XSPICE
@@ -188,7 +188,11 @@ logic beside it.
 
 | Corner | Searched code | Largest error against the transistors | TC of the model | VREF at 27 C (model) |
 |---|---|---|---|---|
-CI_MODEL_TABLE
+| tt | 34 | 0.453 mV | 13.9 ppm/C | 0.9941 V |
+| ss_cold | 34 | 0.517 mV | 14.5 ppm/C | 0.9987 V |
+| ss_hot | 34 | 0.517 mV | 14.5 ppm/C | 0.9987 V |
+| ff_hot | 34 | 0.428 mV | 23.1 ppm/C | 0.9907 V |
+| fs_hot | 34 | 0.710 mV | 12.7 ppm/C | 1.0043 V |
 
 ## Area
 
@@ -199,9 +203,9 @@ is that of the routed block above.
 
 | Leaf | Contents | Area |
 |---|---|---|
-| eurvane_ptat | M4 and M3 as a 3 x 3 common centroid with a dummy ring, the PTAT mirrors, C1 | CI_AREA_PTAT um2 |
-| eurvane_ptat_amp | folded-cascode PTAT amplifier, sense inverter and switches | CI_AREA_AMP um2 |
-| eurvane_nl | M8, M9, their mirror units and C3 | CI_AREA_NL um2 |
-| eurvane_r13 | R1 and R3, interdigitated units with end dummies | CI_AREA_R13 um2 |
+| eurvane_ptat | M4 and M3 as a 3 x 3 common centroid with a dummy ring, the PTAT mirrors, C1 | 13140 um2 |
+| eurvane_ptat_amp | folded-cascode PTAT amplifier, sense inverter and switches | 15347 um2 |
+| eurvane_nl | M8, M9, their mirror units and C3 | 5290 um2 |
+| eurvane_r13 | R1 and R3, interdigitated units with end dummies | 5952 um2 |
 
 ![PTAT amplifier layout](eurvane_ptat_amp_layout.png)

@@ -234,27 +234,32 @@ Attempt 5 is the design (`signoff sim signoff/eurvane.toml dc --corner C --sampl
 
 ## Run times
 
-Wall times of single runs in the CI run of commit c723f8f (`bash .ci/run` in a clean
-clone, eight runs at a time on 8 cores), from the run folder's deck to its last log line.
-Each run is one ngspice thread, so its wall time is about its CPU time.
+Wall times of single runs in the CI run of commit 36ac997 (`bash .ci/run` in a clean
+clone with an empty HOME, eight runs at a time on 8 cores), from the run folder's deck to
+its last file. Each run is one ngspice thread, so its wall time is about its CPU time,
+except the flow, which runs on two cores.
 
 | Testbench | Corners | Wall time a run |
 |---|---|---|
-| powerup, both ramps | five | 314 to 378 s |
-| pgood_fall | tt | 333 s |
-| dc | five | 147 to 179 s |
-| dc, one mismatch sample | tt, 30 samples | 159 s on average, 180 s at most |
-| decision | five | 90 to 105 s |
-| trim_sweep | five | 51 to 59 s |
-| noise | tt | 22 s |
+| powerup, both ramps | five | 229 to 330 s |
+| pgood_fall | tt | 241 s |
+| dc | five | 129 to 145 s |
+| dc, one mismatch sample | tt, 30 samples | 147 s on average, 169 s at most |
+| model | five | 82 to 95 s |
+| decision | five | 80 to 89 s |
+| flow | none | 78 s |
+| trim_sweep | five | 42 to 49 s |
+| noise | tt | 14 s |
 | stability, loop_start | five | 7 to 11 s |
-| offset, pair | tt, 30 samples | 6 s and 1 s at most |
+| calbench | none | 5 s |
+| offset, pair, reset | tt, 30 samples for the first two | 5 s at most |
 
-The whole CI run took 24.8 minutes and 175 CPU minutes, of which signoff's spec check on
-the whole circuit was 1416 s. The 30 dc samples (about 80 CPU minutes) and the ten
-power-up runs (about 57) are the largest parts. The search run of the dc testbench was
-cut from 100 to 80 us, 10 us after CAL_DONE; a larger maximum step did not shorten it,
-since the clock edges set the step (65 s either way in a scratch copy at fs_hot).
+The whole CI run took 25.3 minutes and 167 CPU minutes (user and system time of `bash
+.ci/run` and every process under it). signoff's spec check on the whole circuit took
+1264 s and its faults check 205 s, after the four drawn leaves had passed their own
+configurations. The 30 dc samples (about 74 CPU minutes) and the ten power-up runs (about
+47) are the largest parts. The CI run of commit b7918c6 took 29.1 minutes and 184 CPU
+minutes, because its block deck took twice as long (see Model).
 
 ## One state per loop
 
@@ -372,11 +377,23 @@ the whole circuit on the code that the model's own search keeps.
   (fitted per temperature from two PTAT cores at codes 16 and 48), and the error fell to
   0.45 mV.
 - Latches set by .nodeset did not keep their code through `op`: both cores at codes 16
-  and 48 settled with every storage node high. The step cores now hold their latches
-  open (LATCH high) on tied TRIM bits, which the DAC takes in DC.
+  and 48 settled with every storage node high. Latches held open (LATCH high) on tied
+  TRIM bits kept the code, but sent every point of the temperature sweep through gmin
+  stepping, and the block deck took 111 to 132 s a corner in the CI run of commit b7918c6.
+  The step cores now take their code through the DAC's search select (CAL of the trim
+  block high, the amplifier's own CAL low), with the half-step cell on in both, and the
+  block deck takes about 40 s. Saving every node of the sweep also doubled its time, so
+  only the needed vectors are saved, and the pnp and M8 at two biases run in a small deck
+  of their own at 27 C.
 - A single res_high_po of the length of R4 (W=1 L=1220) in place of 61 units has 60
   fewer heads, so it fed the step cores' DAC 4% more reference current and gave a step of
   0.565 mV against 0.543 mV in the whole circuit. The step cores now run from 61 units.
+- In the CI run of commit b7918c6 the planted slip of the summing mirror (K1 at half a
+  unit) was not caught: the model's sweep of every code was held to the VREF window of
+  the one operating state, its far codes left it, and the model testbench gave no figure.
+  The window now applies to the transistors and the searched curve only, and the slip is
+  three quarters of a unit, which leaves the transistors' VREF at 0.91 V, inside the
+  window, and the model's TC at 214 ppm/C at tt.
 - The summing copies of a block deck need the kit's buffer and inverter cells of the
   controller interface. A command testbench gets only the cells listed in its `cell`
   key, so they are listed there.
@@ -414,8 +431,8 @@ the whole circuit on the code that the model's own search keeps.
 
 ## Margins
 
-We aimed at 6 dB of margin on every gating row. From the CI run of commit c723f8f, these
-rows have less, and none was improved further in this revision:
+We aimed at 6 dB of margin on every gating row. From the CI run of commit 36ac997, these
+rows have less:
 
 - psrr: 49.2 dB at ss_cold against 46 dB, 3.2 dB over the limit (2.7 dB with the first
   circuit). The root limit is the 0.91 V between VDD and pcas at ss -40 C 1.62 V, which
@@ -423,12 +440,12 @@ rows have less, and none was improved further in this revision:
 - tc: 25.8 ppm/C at ff_hot against 50, 5.7 dB. The ff curve has its minimum near 0 C and
   rises by 4.2 mV to 125 C, 1.8 mV of it above 95 C, a slope and a hot upturn that the
   weights fitted at tt leave at that corner.
-- tc_samples: the worst of 30 samples is 49.3 ppm/C against 50 (sample 4, code 36); the
-  next is 38.1 ppm/C. Sample 4's VREF rises by 8 mV from -40 to 125 C while its trimmed
-  input error drifts 0.12 mV (row trim_drift), so the slope comes from mismatch that the
-  trim does not reach, the summing weights and the subthreshold pair. The 30 samples on
-  the schematic amplifier gave 34.95 ppm/C at most, with other draws, since the drawn
-  leaves split units into more devices. Larger summing units would be the next step.
+- tc_samples: the worst of 30 samples is 44.8 ppm/C against 50 (sample 4). The CI run of
+  commit c723f8f gave 49.3 ppm/C on its sample 4 with other draws: the redrawn sheets list
+  their devices in another order, so each sample draws its mismatch onto other devices.
+  The slope of such samples comes from mismatch that the trim does not reach, the summing
+  weights and the subthreshold pair, while their trimmed input error drifts 0.24 mV at
+  most (row trim_drift). Larger summing units would be the next step.
 - trim_range at ss: -16.12 and +15.74 mV against -16 and +15.5 mV.
 - trim_step_temperature at ff_hot: 0.975 against 0.97 at -40 C.
 - decision_centre, decision and latch rows are exact-code rows with no margin in dB.
