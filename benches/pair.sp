@@ -12,7 +12,7 @@ Rcas vdd pcas 1k
 Ia vdd a dc {ibias}
 Ib vdd b dc {ibias}
 Rsense sense 0 1meg
-Xpair vdd 0 pg_ptat pcas a b 0 sense eurvane_ptat
+Xpair vdd 0 pg_ptat pcas a b 0 sense a a eurvane_ptat
 
 .control
 set num_threads=1

@@ -4,7 +4,7 @@ Eurvane PTAT generator: VGS difference of the subthreshold pair at a 1 uA bias
 
 * BENCH
 Vsupply vdd 0 dc {vdd}
-Xdut vdd 0 pg_ptat pcas a b s3 sense eurvane_ptat
+Xdut vdd 0 pg_ptat pcas a b s3 sense a a eurvane_ptat
 
 * PTAT BIAS
 * 1 uA at 27 C, proportional to absolute temperature, into a PTAT unit diode,

@@ -133,6 +133,43 @@ for {set c 0} {$c < 4} {incr c} {
   rect psd [expr {$x - 0.21}] $n_bottom [expr {$x + 0.21}] $n_top
 }
 
+# JUNCTION CELLS
+# Eight nfet_01v8 60/1.5 in one finger each, with tap strips between them: drain
+# and gate on JD, source on JS, both tied to A in the top level. Source and drain
+# are kept on separate ports, because Magic's extraction counts the diffusion of a
+# device twice when both its terminals are one net.
+set jx 70.0
+set jy 21.5
+set jpitch 4.0
+set jtop [expr {$jy + 30.275}]
+set jbottom [expr {$jy - 30.475}]
+set t_jd [expr {$jy + 32.0}]
+set t_js [expr {$jy - 32.0}]
+for {set c 0} {$c < 8} {incr c} {
+  set x [expr {$jx + $c * $jpitch}]
+  device sky130_fd_pr__nfet_01v8 $x $jy w 60 l 1.5 nf 1 botc 0
+  rect m1 [expr {$x - 0.73}] [expr {$jy + 30.16}] [expr {$x + 1.06}] [expr {$jy + 30.39}]
+  rect m1 [expr {$x + 0.73}] [expr {$jy + 29.5}] [expr {$x + 1.06}] [expr {$jy + 30.39}]
+  rect m1 [expr {$x - 1.01}] [expr {$jy - 30.59}] [expr {$x - 0.78}] [expr {$jy - 29.5}]
+  stub [expr {$x + 0.895}] $jtop $t_jd
+  stub [expr {$x - 0.895}] $jbottom $t_js
+}
+track $t_jd [expr {$jx + 0.895}] [expr {$jx + 7 * $jpitch + 0.895}]
+track $t_js [expr {$jx - 0.895}] [expr {$jx + 7 * $jpitch - 0.895}]
+set j_left [expr {$jx - 2.0}]
+set j_right [expr {$jx + 7 * $jpitch + 2.0}]
+set j_bottom [expr {$jy - 31.4}]
+set j_top [expr {$jy + 31.2}]
+ring psc psd $j_left $j_bottom $j_right $j_top
+for {set c 0} {$c < 7} {incr c} {
+  set x [expr {$jx + ($c + 0.5) * $jpitch}]
+  rect psc [expr {$x - 0.085}] $j_bottom [expr {$x + 0.085}] $j_top
+  rect li [expr {$x - 0.17}] $j_bottom [expr {$x + 0.17}] $j_top
+  rect psd [expr {$x - 0.21}] $j_bottom [expr {$x + 0.21}] $j_top
+}
+# the junction ring joins the array's ring in met1
+rect m1 $n_right [expr {$n_bottom - 0.23}] $j_left [expr {$n_bottom + 0.23}]
+
 # BIAS SINKS
 # MNB and MNS, nfet_01v8 2/4, beside the array in its tap ring
 set ys 89.0
@@ -233,6 +270,8 @@ pin A 5 metal3 $a_spine [lower_track 2 A]
 pin B 6 metal3 $b_spine $t_b
 pin s3 7 metal3 $s3_spine [upper_track 0 s3]
 pin sense 8 metal3 12.0 $t_sense
+pin JD 9 metal3 [expr {$jx + 0.895}] $t_jd
+pin JS 10 metal3 [expr {$jx - 0.895}] $t_js
 
 select top cell
 gds write build/layout/$cell.gds

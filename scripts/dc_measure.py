@@ -70,6 +70,15 @@ def drift_mv(curve, span=SPAN_C):
     return (max(inside) - min(inside)) * 1e3
 
 
+def hot_rise_mv(curve, cool=95.0, hot=125.0):
+    """VREF at the hot end against 95 C, in mV; both points must be in the sweep."""
+    values = dict(curve)
+    for temp in (cool, hot):
+        if temp not in values:
+            raise MeasureError(f"no point at {temp:g} C")
+    return (values[hot] - values[cool]) * 1e3
+
+
 def curve(points, kind):
     values = points.get(kind)
     if not values:
@@ -95,6 +104,7 @@ def figures(points):
         "residual_mv": abs(single(points, "residual")) * 1e3,
         "code": single(points, "code"),
         "tc_ppm": box_tc_ppm(curve(points, "temp")),
+        "hot_rise_mv": hot_rise_mv(curve(points, "temp")),
         "trim_drift_mv": drift_mv(curve(points, "error")),
         "psrr_db": supply_rejection_db(curve(points, "supply")),
     }

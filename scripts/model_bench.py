@@ -56,7 +56,7 @@ Vsupply vdd 0 dc {vdd}
 * PTAT CORE AT THE HELD CODE
 * The latches are held cleared, which is code 32, and the amplifier runs closed loop.
 xstart vdd 0 pg_ptat sense kick eurvane_startup
-xptat vdd 0 pg_ptat pcas a b s3 sense eurvane_ptat
+xptat vdd 0 pg_ptat pcas a b s3 sense a a eurvane_ptat
 xamp vdd 0 a b pg_ptat pg_ptat pcas 0 vdd 0 vdd sign trim_p trim_n eurvane_ptat_amp
 xtrim vdd 0 0 0 0 0 0 0 0 0 vdd iref trim_p trim_n pg_ptat pcas eurvane_trim
 xres 0 s3 r3top eurvane_r13
@@ -196,7 +196,7 @@ def step_core(code):
     bits = " ".join("vdd" if (code >> bit) & 1 else "0" for bit in range(5, -1, -1))
     return "\n".join([
         f"xstart_{code} vdd 0 pg_{code} sense_{code} kick_{code} eurvane_startup",
-        f"xptat_{code} vdd 0 pg_{code} pcas_{code} a_{code} b_{code} s3_{code} sense_{code} eurvane_ptat",
+        f"xptat_{code} vdd 0 pg_{code} pcas_{code} a_{code} b_{code} s3_{code} sense_{code} a_{code} a_{code} eurvane_ptat",
         f"xamp_{code} vdd 0 a_{code} b_{code} pg_{code} pg_{code} pcas_{code} 0 vdd 0 vdd sign_{code} "
         f"trim_p_{code} trim_n_{code} eurvane_ptat_amp",
         f"xtrim_{code} vdd 0 {bits} vdd 0 vdd iref_{code} trim_p_{code} trim_n_{code} pg_{code} pcas_{code} eurvane_trim",

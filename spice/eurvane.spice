@@ -16,7 +16,8 @@ xcal VDD VSS CLK PGOOD sign cal calb latch zero zerob t5 t4 t3 t2 t1 t0 CAL_DONE
 
 * PTAT GENERATOR
 xstart VDD VSS pg_ptat sense kick eurvane_startup
-xptat VDD VSS pg_ptat pcas a b s3 sense eurvane_ptat
+* The junction cells' two sides (JD, JS) both go to A, where they balance the leakage of B and s3
+xptat VDD VSS pg_ptat pcas a b s3 sense a a eurvane_ptat
 xamp VDD VSS a b drive pg_ptat pcas cal calb zero zerob sign trim_p trim_n eurvane_ptat_amp
 xtrim VDD VSS t5 t4 t3 t2 t1 t0 cal latch kick iref trim_p trim_n pg_ptat pcas eurvane_trim
 xres VSS s3 xs eurvane_r13

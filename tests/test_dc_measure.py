@@ -123,3 +123,23 @@ def test_script_fails_when_the_controller_did_not_finish(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT)], env={"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
     assert result.returncode != 0
     assert "CAL_DONE" in result.stderr
+
+
+def test_hot_rise_sign_and_size():
+    # 1.5 mV up from 95 to 125 C, then the same curve falling
+    rising = [(t, 1.0 + (1.5e-3 if t == 125 else 0.0)) for t in TEMPS]
+    falling = [(t, 1.0 - (1.5e-3 if t == 125 else 0.0)) for t in TEMPS]
+    assert dc_measure.hot_rise_mv(rising) == pytest.approx(1.5, abs=1e-9)
+    assert dc_measure.hot_rise_mv(falling) == pytest.approx(-1.5, abs=1e-9)
+
+
+def test_hot_rise_reads_95_not_110():
+    curve = [(t, 1.0 + {95: 0.2e-3, 110: 0.9e-3, 125: 1.0e-3}.get(t, 0.0)) for t in TEMPS]
+    assert dc_measure.hot_rise_mv(curve) == pytest.approx(0.8, abs=1e-9)
+
+
+def test_hot_rise_needs_both_points():
+    with pytest.raises(dc_measure.MeasureError):
+        dc_measure.hot_rise_mv([(t, 1.0) for t in TEMPS if t != 95])
+    with pytest.raises(dc_measure.MeasureError):
+        dc_measure.hot_rise_mv([(t, 1.0) for t in TEMPS if t != 125])

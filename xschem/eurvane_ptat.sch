@@ -17,6 +17,8 @@ C {devices/iopin.sym} 480 -240 0 0 {name=p4 lab=A}
 C {devices/iopin.sym} 3900 -240 0 1 {name=p5 lab=B}
 C {devices/iopin.sym} 3900 -110 0 1 {name=p6 lab=s3}
 C {devices/iopin.sym} 400 -300 0 0 {name=p7 lab=sense}
+C {devices/iopin.sym} 480 490 0 0 {name=p8 lab=JD}
+C {devices/iopin.sym} 480 550 0 0 {name=p9 lab=JS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -480 0 0 {name=MPC
 W=8
 L=20
@@ -976,3 +978,149 @@ N 3100 300 3140 300 {lab=VSS}
 N 3140 300 3280 300 {lab=VSS}
 N 3280 300 3320 300 {lab=VSS}
 N 540 60 540 300 {lab=VSS}
+T {JUNCTION CELLS (JD and JS are tied to A in the top level, so no channel current flows)} 580 420 0 0 0.25 0.25 {}
+T {eight 60/1.5 in one finger: their diffusion leaks like that of B and s3 and balances it above 95 C} 580 450 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 520 0 0 {name=MJ1
+W=60
+L=1.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 490 0 1 {name=l500 sig_type=std_logic lab=JD}
+C {devices/lab_pin.sym} 580 520 0 0 {name=l501 sig_type=std_logic lab=JD}
+C {devices/lab_pin.sym} 620 550 0 1 {name=l502 sig_type=std_logic lab=JS}
+C {devices/lab_pin.sym} 620 520 0 1 {name=l503 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 780 520 0 0 {name=MJ2
+W=60
+L=1.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 800 490 0 1 {name=l504 sig_type=std_logic lab=JD}
+C {devices/lab_pin.sym} 760 520 0 0 {name=l505 sig_type=std_logic lab=JD}
+C {devices/lab_pin.sym} 800 550 0 1 {name=l506 sig_type=std_logic lab=JS}
+C {devices/lab_pin.sym} 800 520 0 1 {name=l507 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 960 520 0 0 {name=MJ3
+W=60
+L=1.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 980 490 0 1 {name=l508 sig_type=std_logic lab=JD}
+C {devices/lab_pin.sym} 940 520 0 0 {name=l509 sig_type=std_logic lab=JD}
+C {devices/lab_pin.sym} 980 550 0 1 {name=l510 sig_type=std_logic lab=JS}
+C {devices/lab_pin.sym} 980 520 0 1 {name=l511 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 520 0 0 {name=MJ4
+W=60
+L=1.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1160 490 0 1 {name=l512 sig_type=std_logic lab=JD}
+C {devices/lab_pin.sym} 1120 520 0 0 {name=l513 sig_type=std_logic lab=JD}
+C {devices/lab_pin.sym} 1160 550 0 1 {name=l514 sig_type=std_logic lab=JS}
+C {devices/lab_pin.sym} 1160 520 0 1 {name=l515 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 520 0 0 {name=MJ5
+W=60
+L=1.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1340 490 0 1 {name=l516 sig_type=std_logic lab=JD}
+C {devices/lab_pin.sym} 1300 520 0 0 {name=l517 sig_type=std_logic lab=JD}
+C {devices/lab_pin.sym} 1340 550 0 1 {name=l518 sig_type=std_logic lab=JS}
+C {devices/lab_pin.sym} 1340 520 0 1 {name=l519 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 520 0 0 {name=MJ6
+W=60
+L=1.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 490 0 1 {name=l520 sig_type=std_logic lab=JD}
+C {devices/lab_pin.sym} 1480 520 0 0 {name=l521 sig_type=std_logic lab=JD}
+C {devices/lab_pin.sym} 1520 550 0 1 {name=l522 sig_type=std_logic lab=JS}
+C {devices/lab_pin.sym} 1520 520 0 1 {name=l523 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 520 0 0 {name=MJ7
+W=60
+L=1.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1700 490 0 1 {name=l524 sig_type=std_logic lab=JD}
+C {devices/lab_pin.sym} 1660 520 0 0 {name=l525 sig_type=std_logic lab=JD}
+C {devices/lab_pin.sym} 1700 550 0 1 {name=l526 sig_type=std_logic lab=JS}
+C {devices/lab_pin.sym} 1700 520 0 1 {name=l527 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1860 520 0 0 {name=MJ8
+W=60
+L=1.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1880 490 0 1 {name=l528 sig_type=std_logic lab=JD}
+C {devices/lab_pin.sym} 1840 520 0 0 {name=l529 sig_type=std_logic lab=JD}
+C {devices/lab_pin.sym} 1880 550 0 1 {name=l530 sig_type=std_logic lab=JS}
+C {devices/lab_pin.sym} 1880 520 0 1 {name=l531 sig_type=std_logic lab=VSS}
