@@ -3,7 +3,7 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BUILD := build
 
-LEAVES := eurvane_startup eurvane_ptat eurvane_ptat_amp eurvane_trim eurvane_ctat eurvane_nl eurvane_r13 eurvane_sum
+LEAVES := eurvane_startup eurvane_ptat eurvane_ptat_amp eurvane_trim eurvane_ctat eurvane_nl eurvane_res eurvane_sum
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
 .PHONY: all build netlists schematics layout layout_plots flow_plot weights crossings plots cosim model reset_test calbench test pytest signoff clean
@@ -14,12 +14,15 @@ all: build
 build: netlists layout cosim model reset_test
 
 # SCHEMATICS
-# The leaf sheets are the source. Only the R1 and R3 array is typed out by a script,
-# in units of res_high_po W=1 L=20 as the weight fit chose them.
-R1_R3_UNITS := 10 109
+# The leaf sheets are the source. Only the resistor array is typed out by a script,
+# its sheet and its layout's placement, in units as the weight fit chose them.
+RES_UNITS := 10 65 109 61 # R1 R2 R3 R4
+RES_UNIT := --width 1 --length 20
+RES_ROWS := 5
 
 schematics:
-	$(PYTHON) xschem/gen_r13_sch.py xschem $(R1_R3_UNITS)
+	$(PYTHON) xschem/gen_res.py $(RES_UNIT) --rows $(RES_ROWS) --units $(RES_UNITS) \
+	  xschem/eurvane_res.sch layout/eurvane_res_plan.tcl
 
 netlists: $(NETLISTS)
 
@@ -34,7 +37,7 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 # Each drawn leaf is a Magic script that writes build/layout/CELL.gds, with the
 # common shapes in layout/draw.tcl. Magic exits 0
 # on a script error, so the GDS is checked instead.
-DRAWN := eurvane_r13 eurvane_nl eurvane_ptat eurvane_ptat_amp
+DRAWN := eurvane_res eurvane_nl eurvane_ptat eurvane_ptat_amp
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(DRAWN:%=$(BUILD)/layout/%.gds)
 
@@ -45,6 +48,8 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 	rm -f $@
 	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/layout/$*.log 2>&1 < /dev/null
 	@test -s $@ || { cat $(BUILD)/layout/$*.log; exit 1; }
+
+$(BUILD)/layout/eurvane_res.gds: layout/eurvane_res_plan.tcl
 
 # Pictures of the drawn leaves for doc/
 layout_plots: layout

@@ -17,7 +17,7 @@ Cload vref 0 2p
 * These nodes are held while the transient's operating point is found (no uic)
 * and released at t = 0. The PTAT loop starts in its own state.
 * CTAT loop with its drivers off and R2 empty, as C2 to VDD leaves it at power-up
-.ic v(xdut.pg_ctat)={vdd} v(xdut.xcore.xctat.r2top)=0
+.ic v(xdut.pg_ctat)={vdd} v(xdut.xcore.r2top)=0
 * nonlinear loop with M8 and the follower off
 .ic v(xdut.xcore.xnl.drain8)=0 v(xdut.xs)=0
 
@@ -29,7 +29,7 @@ set numdgt=6
 op
 let vref_normal = v(vref)
 let xs_normal = v(xdut.xs)
-let ctat_normal = v(xdut.xcore.xctat.r2top) / v(xdut.xcore.xctat.emitter)
+let ctat_normal = v(xdut.xcore.r2top) / v(xdut.xcore.xctat.emitter)
 
 * RELEASE
 tran 0.05u 30u
@@ -37,7 +37,7 @@ let last = length(time) - 1
 
 * The amplifier holds r2top at VEB, so r2top/emitter is the R2 current over its
 * value in the loop's one state. The nonlinear loop is referred to the op above.
-let ctat_ratio = v(xdut.xcore.xctat.r2top) / v(xdut.xcore.xctat.emitter)
+let ctat_ratio = v(xdut.xcore.r2top) / v(xdut.xcore.xctat.emitter)
 let nl_ratio = v(xdut.xs) / op1.xs_normal
 let ctat_initial_ratio = ctat_ratio[0]
 let nl_initial_ratio = nl_ratio[0]

@@ -59,7 +59,7 @@ xstart vdd 0 pg_ptat sense kick eurvane_startup
 xptat vdd 0 pg_ptat pcas a b s3 sense eurvane_ptat
 xamp vdd 0 a b pg_ptat pg_ptat pcas 0 vdd 0 vdd sign trim_p trim_n eurvane_ptat_amp
 xtrim vdd 0 0 0 0 0 0 0 0 0 vdd iref trim_p trim_n pg_ptat pcas eurvane_trim
-xres 0 s3 r3top eurvane_r13
+xres 0 s3 r3top r2top vref_sum eurvane_res
 
 * PTAT CORES AT CODES 16 AND 48, FOR THE TRIM STEP
 * Their DACs take their reference from 1 V over a string like R4, the same for both,
@@ -72,7 +72,7 @@ Vr4sense r4top r4_0 dc 0
 {step_cores}
 
 * CTAT AND NONLINEAR GENERATORS ON THE CORE'S BIAS
-xctat vdd 0 pg_ptat pcas pg_ctat pg_ctat eurvane_ctat
+xctat vdd 0 pg_ptat pcas pg_ctat pg_ctat r2top eurvane_ctat
 xnl vdd 0 pg_ptat pcas r3top r3top pg_nl eurvane_nl
 
 * SUMMING MIRROR ON THE GENERATORS' GATES
@@ -86,14 +86,14 @@ set numdgt=10
 set wr_singlescale
 set wr_vecnames
 * Only what the table needs is saved: with every node saved the sweep took twice as long.
-save v(s3) v(a) v(b) v(xctat.r2top) v(r3top) v(vref_sum)
+save v(s3) v(a) v(b) v(r2top) v(r3top) v(vref_sum)
 save v(a_48) v(b_48) v(a_16) v(b_16) v(s3_16) v(s3_48)
 save @m.xsum.xm1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xsum.xm2.msky130_fd_pr__pfet_01v8_lvt[id]
 save @m.xsum.xm3.msky130_fd_pr__pfet_01v8_lvt[id]
 dc temp {first} {last} {step}
 let vr1 = v(s3)
 let error = v(a) - v(b)
-let vbe = v(xctat.r2top)
+let vbe = v(r2top)
 let vgs8 = v(r3top)
 let copy_ctat = abs(@m.xsum.xm1.msky130_fd_pr__pfet_01v8_lvt[id])
 let copy_nl = abs(@m.xsum.xm2.msky130_fd_pr__pfet_01v8_lvt[id])
@@ -121,12 +121,12 @@ Vsupply vdd 0 dc {vdd}
 * cascode bias diode like the PTAT generator's.
 Bcas pcas 0 i = {ifit} * (temper + 273.15) / 300.15
 Xcas pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=3 nf=1
-xctat_low vdd 0 pg_low pcas ctat_low ctat_low eurvane_ctat
-xctat_high vdd 0 pg_high pcas ctat_high ctat_high eurvane_ctat
+xctat_low vdd 0 pg_low pcas ctat_low ctat_low r2_low eurvane_ctat
+xctat_high vdd 0 pg_high pcas ctat_high ctat_high r2_high eurvane_ctat
 xnl_low vdd 0 pg_low_n pcas xs_low xs_low pg_nl_low eurvane_nl
-xres_low 0 s3_low xs_low eurvane_r13
+xres_low 0 s3_low xs_low r2_low vref_low eurvane_res
 xnl_high vdd 0 pg_high_n pcas xs_high xs_high pg_nl_high eurvane_nl
-xres_high 0 s3_high xs_high eurvane_r13
+xres_high 0 s3_high xs_high r2_high vref_high eurvane_res
 Xunit_low unit_low pg_low vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=20 nf=1
 Xcas_low pg_low pcas unit_low vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1
 Bbias_low pg_low 0 i = {ifit} * (temper + 273.15) / 300.15
@@ -145,8 +145,8 @@ set num_threads=1
 set numdgt=10
 set temp={tnom}
 op
-let vbe_low = v(xctat_low.r2top)
-let vbe_high = v(xctat_high.r2top)
+let vbe_low = v(r2_low)
+let vbe_high = v(r2_high)
 let vgs8_low = v(xs_low)
 let vgs8_high = v(xs_high)
 echo "temp vbe_low vbe_high vgs8_low vgs8_high" > bias.txt
@@ -200,7 +200,7 @@ def step_core(code):
         f"xamp_{code} vdd 0 a_{code} b_{code} pg_{code} pg_{code} pcas_{code} 0 vdd 0 vdd sign_{code} "
         f"trim_p_{code} trim_n_{code} eurvane_ptat_amp",
         f"xtrim_{code} vdd 0 {bits} vdd 0 vdd iref_{code} trim_p_{code} trim_n_{code} pg_{code} pcas_{code} eurvane_trim",
-        f"xres_{code} 0 s3_{code} r3_{code} eurvane_r13",
+        f"xres_{code} 0 s3_{code} r3_{code} r2_{code} vref_{code} eurvane_res",
         f"Firef_{code} 0 iref_{code} Vr4sense 1",
     ])
 

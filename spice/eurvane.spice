@@ -19,10 +19,10 @@ xstart VDD VSS pg_ptat sense kick eurvane_startup
 xptat VDD VSS pg_ptat pcas a b s3 sense eurvane_ptat
 xamp VDD VSS a b drive pg_ptat pcas cal calb zero zerob sign trim_p trim_n eurvane_ptat_amp
 xtrim VDD VSS t5 t4 t3 t2 t1 t0 cal latch kick iref trim_p trim_n pg_ptat pcas eurvane_trim
-xres VSS s3 xs eurvane_r13
+xres VSS s3 xs r2top VREF eurvane_res
 
 * CTAT AND NONLINEAR GENERATORS
-xctat VDD VSS pg_ptat pcas ctat_out pg_ctat eurvane_ctat
+xctat VDD VSS pg_ptat pcas ctat_out pg_ctat r2top eurvane_ctat
 xnl VDD VSS pg_ptat pcas g8 xs pg_nl eurvane_nl
 
 * SUMMING MIRROR

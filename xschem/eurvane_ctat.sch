@@ -19,6 +19,7 @@ C {devices/iopin.sym} -300 -950 0 0 {name=p3 lab=pg_ptat}
 C {devices/iopin.sym} -300 -862 0 0 {name=p4 lab=pcas}
 C {devices/iopin.sym} 2140 -620 0 1 {name=p5 lab=ctat_out}
 C {devices/iopin.sym} 2620 -950 0 1 {name=p6 lab=pg_ctat}
+C {devices/iopin.sym} -300 -150 0 0 {name=p7 lab=r2top}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -900 0 0 {name=M1
 L=20
 W=8
@@ -410,466 +411,6 @@ C {devices/capa.sym} 3820 -400 0 0 {name=Cw5
 m=1
 value=5f}
 C {devices/lab_pin.sym} 3800 -450 0 0 {name=l29 sig_type=std_logic lab=kick}
-T {R2 (65 UNITS) of res_high_po W=1 L=20, the same unit as R1, R3 and R4, in rows of 13} -300 40 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=R2_1
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 140 200 2 0 {name=R2_2
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 280 200 0 0 {name=R2_3
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 420 200 2 0 {name=R2_4
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 560 200 0 0 {name=R2_5
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 700 200 2 0 {name=R2_6
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 840 200 0 0 {name=R2_7
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 980 200 2 0 {name=R2_8
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1120 200 0 0 {name=R2_9
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1260 200 2 0 {name=R2_10
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1400 200 0 0 {name=R2_11
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1540 200 2 0 {name=R2_12
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1680 200 0 0 {name=R2_13
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 0 420 2 0 {name=R2_14
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 140 420 0 0 {name=R2_15
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 280 420 2 0 {name=R2_16
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 420 420 0 0 {name=R2_17
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 560 420 2 0 {name=R2_18
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 700 420 0 0 {name=R2_19
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 840 420 2 0 {name=R2_20
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 980 420 0 0 {name=R2_21
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1120 420 2 0 {name=R2_22
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1260 420 0 0 {name=R2_23
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1400 420 2 0 {name=R2_24
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1540 420 0 0 {name=R2_25
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1680 420 2 0 {name=R2_26
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 0 640 0 0 {name=R2_27
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 140 640 2 0 {name=R2_28
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 280 640 0 0 {name=R2_29
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 420 640 2 0 {name=R2_30
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 560 640 0 0 {name=R2_31
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 700 640 2 0 {name=R2_32
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 840 640 0 0 {name=R2_33
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 980 640 2 0 {name=R2_34
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1120 640 0 0 {name=R2_35
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1260 640 2 0 {name=R2_36
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1400 640 0 0 {name=R2_37
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1540 640 2 0 {name=R2_38
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1680 640 0 0 {name=R2_39
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 0 860 2 0 {name=R2_40
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 140 860 0 0 {name=R2_41
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 280 860 2 0 {name=R2_42
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 420 860 0 0 {name=R2_43
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 560 860 2 0 {name=R2_44
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 700 860 0 0 {name=R2_45
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 840 860 2 0 {name=R2_46
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 980 860 0 0 {name=R2_47
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1120 860 2 0 {name=R2_48
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1260 860 0 0 {name=R2_49
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1400 860 2 0 {name=R2_50
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1540 860 0 0 {name=R2_51
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1680 860 2 0 {name=R2_52
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 0 1080 0 0 {name=R2_53
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 140 1080 2 0 {name=R2_54
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 280 1080 0 0 {name=R2_55
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 420 1080 2 0 {name=R2_56
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 560 1080 0 0 {name=R2_57
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 700 1080 2 0 {name=R2_58
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 840 1080 0 0 {name=R2_59
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 980 1080 2 0 {name=R2_60
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1120 1080 0 0 {name=R2_61
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1260 1080 2 0 {name=R2_62
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1400 1080 0 0 {name=R2_63
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1540 1080 2 0 {name=R2_64
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1680 1080 0 0 {name=R2_65
-W=1
-L=20
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_wire.sym} 70 230 2 0 {name=l30 sig_type=std_logic lab=r2n1}
-C {devices/lab_wire.sym} 210 170 0 0 {name=l31 sig_type=std_logic lab=r2n2}
-C {devices/lab_wire.sym} 350 230 2 0 {name=l32 sig_type=std_logic lab=r2n3}
-C {devices/lab_wire.sym} 490 170 0 0 {name=l33 sig_type=std_logic lab=r2n4}
-C {devices/lab_wire.sym} 630 230 2 0 {name=l34 sig_type=std_logic lab=r2n5}
-C {devices/lab_wire.sym} 770 170 0 0 {name=l35 sig_type=std_logic lab=r2n6}
-C {devices/lab_wire.sym} 910 230 2 0 {name=l36 sig_type=std_logic lab=r2n7}
-C {devices/lab_wire.sym} 1050 170 0 0 {name=l37 sig_type=std_logic lab=r2n8}
-C {devices/lab_wire.sym} 1190 230 2 0 {name=l38 sig_type=std_logic lab=r2n9}
-C {devices/lab_wire.sym} 1330 170 0 0 {name=l39 sig_type=std_logic lab=r2n10}
-C {devices/lab_wire.sym} 1470 230 2 0 {name=l40 sig_type=std_logic lab=r2n11}
-C {devices/lab_wire.sym} 1610 170 0 0 {name=l41 sig_type=std_logic lab=r2n12}
-C {devices/lab_pin.sym} 1740 230 0 1 {name=l42 sig_type=std_logic lab=r2n13}
-C {devices/lab_pin.sym} -60 450 0 0 {name=l43 sig_type=std_logic lab=r2n13}
-C {devices/lab_wire.sym} 70 390 0 0 {name=l44 sig_type=std_logic lab=r2n14}
-C {devices/lab_wire.sym} 210 450 2 0 {name=l45 sig_type=std_logic lab=r2n15}
-C {devices/lab_wire.sym} 350 390 0 0 {name=l46 sig_type=std_logic lab=r2n16}
-C {devices/lab_wire.sym} 490 450 2 0 {name=l47 sig_type=std_logic lab=r2n17}
-C {devices/lab_wire.sym} 630 390 0 0 {name=l48 sig_type=std_logic lab=r2n18}
-C {devices/lab_wire.sym} 770 450 2 0 {name=l49 sig_type=std_logic lab=r2n19}
-C {devices/lab_wire.sym} 910 390 0 0 {name=l50 sig_type=std_logic lab=r2n20}
-C {devices/lab_wire.sym} 1050 450 2 0 {name=l51 sig_type=std_logic lab=r2n21}
-C {devices/lab_wire.sym} 1190 390 0 0 {name=l52 sig_type=std_logic lab=r2n22}
-C {devices/lab_wire.sym} 1330 450 2 0 {name=l53 sig_type=std_logic lab=r2n23}
-C {devices/lab_wire.sym} 1470 390 0 0 {name=l54 sig_type=std_logic lab=r2n24}
-C {devices/lab_wire.sym} 1610 450 2 0 {name=l55 sig_type=std_logic lab=r2n25}
-C {devices/lab_pin.sym} 1740 390 0 1 {name=l56 sig_type=std_logic lab=r2n26}
-C {devices/lab_pin.sym} -60 610 0 0 {name=l57 sig_type=std_logic lab=r2n26}
-C {devices/lab_wire.sym} 70 670 2 0 {name=l58 sig_type=std_logic lab=r2n27}
-C {devices/lab_wire.sym} 210 610 0 0 {name=l59 sig_type=std_logic lab=r2n28}
-C {devices/lab_wire.sym} 350 670 2 0 {name=l60 sig_type=std_logic lab=r2n29}
-C {devices/lab_wire.sym} 490 610 0 0 {name=l61 sig_type=std_logic lab=r2n30}
-C {devices/lab_wire.sym} 630 670 2 0 {name=l62 sig_type=std_logic lab=r2n31}
-C {devices/lab_wire.sym} 770 610 0 0 {name=l63 sig_type=std_logic lab=r2n32}
-C {devices/lab_wire.sym} 910 670 2 0 {name=l64 sig_type=std_logic lab=r2n33}
-C {devices/lab_wire.sym} 1050 610 0 0 {name=l65 sig_type=std_logic lab=r2n34}
-C {devices/lab_wire.sym} 1190 670 2 0 {name=l66 sig_type=std_logic lab=r2n35}
-C {devices/lab_wire.sym} 1330 610 0 0 {name=l67 sig_type=std_logic lab=r2n36}
-C {devices/lab_wire.sym} 1470 670 2 0 {name=l68 sig_type=std_logic lab=r2n37}
-C {devices/lab_wire.sym} 1610 610 0 0 {name=l69 sig_type=std_logic lab=r2n38}
-C {devices/lab_pin.sym} 1740 670 0 1 {name=l70 sig_type=std_logic lab=r2n39}
-C {devices/lab_pin.sym} -60 890 0 0 {name=l71 sig_type=std_logic lab=r2n39}
-C {devices/lab_wire.sym} 70 830 0 0 {name=l72 sig_type=std_logic lab=r2n40}
-C {devices/lab_wire.sym} 210 890 2 0 {name=l73 sig_type=std_logic lab=r2n41}
-C {devices/lab_wire.sym} 350 830 0 0 {name=l74 sig_type=std_logic lab=r2n42}
-C {devices/lab_wire.sym} 490 890 2 0 {name=l75 sig_type=std_logic lab=r2n43}
-C {devices/lab_wire.sym} 630 830 0 0 {name=l76 sig_type=std_logic lab=r2n44}
-C {devices/lab_wire.sym} 770 890 2 0 {name=l77 sig_type=std_logic lab=r2n45}
-C {devices/lab_wire.sym} 910 830 0 0 {name=l78 sig_type=std_logic lab=r2n46}
-C {devices/lab_wire.sym} 1050 890 2 0 {name=l79 sig_type=std_logic lab=r2n47}
-C {devices/lab_wire.sym} 1190 830 0 0 {name=l80 sig_type=std_logic lab=r2n48}
-C {devices/lab_wire.sym} 1330 890 2 0 {name=l81 sig_type=std_logic lab=r2n49}
-C {devices/lab_wire.sym} 1470 830 0 0 {name=l82 sig_type=std_logic lab=r2n50}
-C {devices/lab_wire.sym} 1610 890 2 0 {name=l83 sig_type=std_logic lab=r2n51}
-C {devices/lab_pin.sym} 1740 830 0 1 {name=l84 sig_type=std_logic lab=r2n52}
-C {devices/lab_pin.sym} -60 1050 0 0 {name=l85 sig_type=std_logic lab=r2n52}
-C {devices/lab_wire.sym} 70 1110 2 0 {name=l86 sig_type=std_logic lab=r2n53}
-C {devices/lab_wire.sym} 210 1050 0 0 {name=l87 sig_type=std_logic lab=r2n54}
-C {devices/lab_wire.sym} 350 1110 2 0 {name=l88 sig_type=std_logic lab=r2n55}
-C {devices/lab_wire.sym} 490 1050 0 0 {name=l89 sig_type=std_logic lab=r2n56}
-C {devices/lab_wire.sym} 630 1110 2 0 {name=l90 sig_type=std_logic lab=r2n57}
-C {devices/lab_wire.sym} 770 1050 0 0 {name=l91 sig_type=std_logic lab=r2n58}
-C {devices/lab_wire.sym} 910 1110 2 0 {name=l92 sig_type=std_logic lab=r2n59}
-C {devices/lab_wire.sym} 1050 1050 0 0 {name=l93 sig_type=std_logic lab=r2n60}
-C {devices/lab_wire.sym} 1190 1110 2 0 {name=l94 sig_type=std_logic lab=r2n61}
-C {devices/lab_wire.sym} 1330 1050 0 0 {name=l95 sig_type=std_logic lab=r2n62}
-C {devices/lab_wire.sym} 1470 1110 2 0 {name=l96 sig_type=std_logic lab=r2n63}
-C {devices/lab_wire.sym} 1610 1050 0 0 {name=l97 sig_type=std_logic lab=r2n64}
-C {devices/lab_pin.sym} -60 170 0 0 {name=l98 sig_type=std_logic lab=r2top}
 C {devices/lab_pin.sym} 80 -900 0 1 {name=l99 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 80 -800 0 1 {name=l100 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 480 -900 0 1 {name=l101 sig_type=std_logic lab=VDD}
@@ -1007,337 +548,6 @@ N 3700 -370 3700 -200 {lab=VSS}
 N 3820 -430 3820 -450 {lab=kick}
 N 3820 -450 3800 -450 {lab=kick}
 N 3820 -370 3820 -200 {lab=VSS}
-N -20 200 -30 200 {lab=VSS}
-N -30 200 -30 290 {lab=VSS}
-N 160 200 170 200 {lab=VSS}
-N 170 200 170 290 {lab=VSS}
-N 260 200 250 200 {lab=VSS}
-N 250 200 250 290 {lab=VSS}
-N 440 200 450 200 {lab=VSS}
-N 450 200 450 290 {lab=VSS}
-N 540 200 530 200 {lab=VSS}
-N 530 200 530 290 {lab=VSS}
-N 720 200 730 200 {lab=VSS}
-N 730 200 730 290 {lab=VSS}
-N 820 200 810 200 {lab=VSS}
-N 810 200 810 290 {lab=VSS}
-N 1000 200 1010 200 {lab=VSS}
-N 1010 200 1010 290 {lab=VSS}
-N 1100 200 1090 200 {lab=VSS}
-N 1090 200 1090 290 {lab=VSS}
-N 1280 200 1290 200 {lab=VSS}
-N 1290 200 1290 290 {lab=VSS}
-N 1380 200 1370 200 {lab=VSS}
-N 1370 200 1370 290 {lab=VSS}
-N 1560 200 1570 200 {lab=VSS}
-N 1570 200 1570 290 {lab=VSS}
-N 1660 200 1650 200 {lab=VSS}
-N 1650 200 1650 290 {lab=VSS}
-N 20 420 30 420 {lab=VSS}
-N 30 420 30 510 {lab=VSS}
-N 120 420 110 420 {lab=VSS}
-N 110 420 110 510 {lab=VSS}
-N 300 420 310 420 {lab=VSS}
-N 310 420 310 510 {lab=VSS}
-N 400 420 390 420 {lab=VSS}
-N 390 420 390 510 {lab=VSS}
-N 580 420 590 420 {lab=VSS}
-N 590 420 590 510 {lab=VSS}
-N 680 420 670 420 {lab=VSS}
-N 670 420 670 510 {lab=VSS}
-N 860 420 870 420 {lab=VSS}
-N 870 420 870 510 {lab=VSS}
-N 960 420 950 420 {lab=VSS}
-N 950 420 950 510 {lab=VSS}
-N 1140 420 1150 420 {lab=VSS}
-N 1150 420 1150 510 {lab=VSS}
-N 1240 420 1230 420 {lab=VSS}
-N 1230 420 1230 510 {lab=VSS}
-N 1420 420 1430 420 {lab=VSS}
-N 1430 420 1430 510 {lab=VSS}
-N 1520 420 1510 420 {lab=VSS}
-N 1510 420 1510 510 {lab=VSS}
-N 1700 420 1710 420 {lab=VSS}
-N 1710 420 1710 510 {lab=VSS}
-N -20 640 -30 640 {lab=VSS}
-N -30 640 -30 730 {lab=VSS}
-N 160 640 170 640 {lab=VSS}
-N 170 640 170 730 {lab=VSS}
-N 260 640 250 640 {lab=VSS}
-N 250 640 250 730 {lab=VSS}
-N 440 640 450 640 {lab=VSS}
-N 450 640 450 730 {lab=VSS}
-N 540 640 530 640 {lab=VSS}
-N 530 640 530 730 {lab=VSS}
-N 720 640 730 640 {lab=VSS}
-N 730 640 730 730 {lab=VSS}
-N 820 640 810 640 {lab=VSS}
-N 810 640 810 730 {lab=VSS}
-N 1000 640 1010 640 {lab=VSS}
-N 1010 640 1010 730 {lab=VSS}
-N 1100 640 1090 640 {lab=VSS}
-N 1090 640 1090 730 {lab=VSS}
-N 1280 640 1290 640 {lab=VSS}
-N 1290 640 1290 730 {lab=VSS}
-N 1380 640 1370 640 {lab=VSS}
-N 1370 640 1370 730 {lab=VSS}
-N 1560 640 1570 640 {lab=VSS}
-N 1570 640 1570 730 {lab=VSS}
-N 1660 640 1650 640 {lab=VSS}
-N 1650 640 1650 730 {lab=VSS}
-N 20 860 30 860 {lab=VSS}
-N 30 860 30 950 {lab=VSS}
-N 120 860 110 860 {lab=VSS}
-N 110 860 110 950 {lab=VSS}
-N 300 860 310 860 {lab=VSS}
-N 310 860 310 950 {lab=VSS}
-N 400 860 390 860 {lab=VSS}
-N 390 860 390 950 {lab=VSS}
-N 580 860 590 860 {lab=VSS}
-N 590 860 590 950 {lab=VSS}
-N 680 860 670 860 {lab=VSS}
-N 670 860 670 950 {lab=VSS}
-N 860 860 870 860 {lab=VSS}
-N 870 860 870 950 {lab=VSS}
-N 960 860 950 860 {lab=VSS}
-N 950 860 950 950 {lab=VSS}
-N 1140 860 1150 860 {lab=VSS}
-N 1150 860 1150 950 {lab=VSS}
-N 1240 860 1230 860 {lab=VSS}
-N 1230 860 1230 950 {lab=VSS}
-N 1420 860 1430 860 {lab=VSS}
-N 1430 860 1430 950 {lab=VSS}
-N 1520 860 1510 860 {lab=VSS}
-N 1510 860 1510 950 {lab=VSS}
-N 1700 860 1710 860 {lab=VSS}
-N 1710 860 1710 950 {lab=VSS}
-N -20 1080 -30 1080 {lab=VSS}
-N -30 1080 -30 1170 {lab=VSS}
-N 160 1080 170 1080 {lab=VSS}
-N 170 1080 170 1170 {lab=VSS}
-N 260 1080 250 1080 {lab=VSS}
-N 250 1080 250 1170 {lab=VSS}
-N 440 1080 450 1080 {lab=VSS}
-N 450 1080 450 1170 {lab=VSS}
-N 540 1080 530 1080 {lab=VSS}
-N 530 1080 530 1170 {lab=VSS}
-N 720 1080 730 1080 {lab=VSS}
-N 730 1080 730 1170 {lab=VSS}
-N 820 1080 810 1080 {lab=VSS}
-N 810 1080 810 1170 {lab=VSS}
-N 1000 1080 1010 1080 {lab=VSS}
-N 1010 1080 1010 1170 {lab=VSS}
-N 1100 1080 1090 1080 {lab=VSS}
-N 1090 1080 1090 1170 {lab=VSS}
-N 1280 1080 1290 1080 {lab=VSS}
-N 1290 1080 1290 1170 {lab=VSS}
-N 1380 1080 1370 1080 {lab=VSS}
-N 1370 1080 1370 1170 {lab=VSS}
-N 1560 1080 1570 1080 {lab=VSS}
-N 1570 1080 1570 1170 {lab=VSS}
-N 1660 1080 1650 1080 {lab=VSS}
-N 1650 1080 1650 1170 {lab=VSS}
-N 0 230 70 230 {lab=r2n1}
-N 70 230 140 230 {lab=r2n1}
-N 140 170 210 170 {lab=r2n2}
-N 210 170 280 170 {lab=r2n2}
-N 280 230 350 230 {lab=r2n3}
-N 350 230 420 230 {lab=r2n3}
-N 420 170 490 170 {lab=r2n4}
-N 490 170 560 170 {lab=r2n4}
-N 560 230 630 230 {lab=r2n5}
-N 630 230 700 230 {lab=r2n5}
-N 700 170 770 170 {lab=r2n6}
-N 770 170 840 170 {lab=r2n6}
-N 840 230 910 230 {lab=r2n7}
-N 910 230 980 230 {lab=r2n7}
-N 980 170 1050 170 {lab=r2n8}
-N 1050 170 1120 170 {lab=r2n8}
-N 1120 230 1190 230 {lab=r2n9}
-N 1190 230 1260 230 {lab=r2n9}
-N 1260 170 1330 170 {lab=r2n10}
-N 1330 170 1400 170 {lab=r2n10}
-N 1400 230 1470 230 {lab=r2n11}
-N 1470 230 1540 230 {lab=r2n11}
-N 1540 170 1610 170 {lab=r2n12}
-N 1610 170 1680 170 {lab=r2n12}
-N 1680 230 1740 230 {lab=r2n13}
-N 0 450 -60 450 {lab=r2n13}
-N 0 390 70 390 {lab=r2n14}
-N 70 390 140 390 {lab=r2n14}
-N 140 450 210 450 {lab=r2n15}
-N 210 450 280 450 {lab=r2n15}
-N 280 390 350 390 {lab=r2n16}
-N 350 390 420 390 {lab=r2n16}
-N 420 450 490 450 {lab=r2n17}
-N 490 450 560 450 {lab=r2n17}
-N 560 390 630 390 {lab=r2n18}
-N 630 390 700 390 {lab=r2n18}
-N 700 450 770 450 {lab=r2n19}
-N 770 450 840 450 {lab=r2n19}
-N 840 390 910 390 {lab=r2n20}
-N 910 390 980 390 {lab=r2n20}
-N 980 450 1050 450 {lab=r2n21}
-N 1050 450 1120 450 {lab=r2n21}
-N 1120 390 1190 390 {lab=r2n22}
-N 1190 390 1260 390 {lab=r2n22}
-N 1260 450 1330 450 {lab=r2n23}
-N 1330 450 1400 450 {lab=r2n23}
-N 1400 390 1470 390 {lab=r2n24}
-N 1470 390 1540 390 {lab=r2n24}
-N 1540 450 1610 450 {lab=r2n25}
-N 1610 450 1680 450 {lab=r2n25}
-N 1680 390 1740 390 {lab=r2n26}
-N 0 610 -60 610 {lab=r2n26}
-N 0 670 70 670 {lab=r2n27}
-N 70 670 140 670 {lab=r2n27}
-N 140 610 210 610 {lab=r2n28}
-N 210 610 280 610 {lab=r2n28}
-N 280 670 350 670 {lab=r2n29}
-N 350 670 420 670 {lab=r2n29}
-N 420 610 490 610 {lab=r2n30}
-N 490 610 560 610 {lab=r2n30}
-N 560 670 630 670 {lab=r2n31}
-N 630 670 700 670 {lab=r2n31}
-N 700 610 770 610 {lab=r2n32}
-N 770 610 840 610 {lab=r2n32}
-N 840 670 910 670 {lab=r2n33}
-N 910 670 980 670 {lab=r2n33}
-N 980 610 1050 610 {lab=r2n34}
-N 1050 610 1120 610 {lab=r2n34}
-N 1120 670 1190 670 {lab=r2n35}
-N 1190 670 1260 670 {lab=r2n35}
-N 1260 610 1330 610 {lab=r2n36}
-N 1330 610 1400 610 {lab=r2n36}
-N 1400 670 1470 670 {lab=r2n37}
-N 1470 670 1540 670 {lab=r2n37}
-N 1540 610 1610 610 {lab=r2n38}
-N 1610 610 1680 610 {lab=r2n38}
-N 1680 670 1740 670 {lab=r2n39}
-N 0 890 -60 890 {lab=r2n39}
-N 0 830 70 830 {lab=r2n40}
-N 70 830 140 830 {lab=r2n40}
-N 140 890 210 890 {lab=r2n41}
-N 210 890 280 890 {lab=r2n41}
-N 280 830 350 830 {lab=r2n42}
-N 350 830 420 830 {lab=r2n42}
-N 420 890 490 890 {lab=r2n43}
-N 490 890 560 890 {lab=r2n43}
-N 560 830 630 830 {lab=r2n44}
-N 630 830 700 830 {lab=r2n44}
-N 700 890 770 890 {lab=r2n45}
-N 770 890 840 890 {lab=r2n45}
-N 840 830 910 830 {lab=r2n46}
-N 910 830 980 830 {lab=r2n46}
-N 980 890 1050 890 {lab=r2n47}
-N 1050 890 1120 890 {lab=r2n47}
-N 1120 830 1190 830 {lab=r2n48}
-N 1190 830 1260 830 {lab=r2n48}
-N 1260 890 1330 890 {lab=r2n49}
-N 1330 890 1400 890 {lab=r2n49}
-N 1400 830 1470 830 {lab=r2n50}
-N 1470 830 1540 830 {lab=r2n50}
-N 1540 890 1610 890 {lab=r2n51}
-N 1610 890 1680 890 {lab=r2n51}
-N 1680 830 1740 830 {lab=r2n52}
-N 0 1050 -60 1050 {lab=r2n52}
-N 0 1110 70 1110 {lab=r2n53}
-N 70 1110 140 1110 {lab=r2n53}
-N 140 1050 210 1050 {lab=r2n54}
-N 210 1050 280 1050 {lab=r2n54}
-N 280 1110 350 1110 {lab=r2n55}
-N 350 1110 420 1110 {lab=r2n55}
-N 420 1050 490 1050 {lab=r2n56}
-N 490 1050 560 1050 {lab=r2n56}
-N 560 1110 630 1110 {lab=r2n57}
-N 630 1110 700 1110 {lab=r2n57}
-N 700 1050 770 1050 {lab=r2n58}
-N 770 1050 840 1050 {lab=r2n58}
-N 840 1110 910 1110 {lab=r2n59}
-N 910 1110 980 1110 {lab=r2n59}
-N 980 1050 1050 1050 {lab=r2n60}
-N 1050 1050 1120 1050 {lab=r2n60}
-N 1120 1110 1190 1110 {lab=r2n61}
-N 1190 1110 1260 1110 {lab=r2n61}
-N 1260 1050 1330 1050 {lab=r2n62}
-N 1330 1050 1400 1050 {lab=r2n62}
-N 1400 1110 1470 1110 {lab=r2n63}
-N 1470 1110 1540 1110 {lab=r2n63}
-N 1540 1050 1610 1050 {lab=r2n64}
-N 1610 1050 1680 1050 {lab=r2n64}
-N 0 170 -60 170 {lab=r2top}
-N 1680 1110 1680 1170 {lab=VSS}
-N -300 290 -30 290 {lab=VSS}
-N -30 290 170 290 {lab=VSS}
-N 170 290 250 290 {lab=VSS}
-N 250 290 450 290 {lab=VSS}
-N 450 290 530 290 {lab=VSS}
-N 530 290 730 290 {lab=VSS}
-N 730 290 810 290 {lab=VSS}
-N 810 290 1010 290 {lab=VSS}
-N 1010 290 1090 290 {lab=VSS}
-N 1090 290 1290 290 {lab=VSS}
-N 1290 290 1370 290 {lab=VSS}
-N 1370 290 1570 290 {lab=VSS}
-N 1570 290 1650 290 {lab=VSS}
-N -300 510 30 510 {lab=VSS}
-N 30 510 110 510 {lab=VSS}
-N 110 510 310 510 {lab=VSS}
-N 310 510 390 510 {lab=VSS}
-N 390 510 590 510 {lab=VSS}
-N 590 510 670 510 {lab=VSS}
-N 670 510 870 510 {lab=VSS}
-N 870 510 950 510 {lab=VSS}
-N 950 510 1150 510 {lab=VSS}
-N 1150 510 1230 510 {lab=VSS}
-N 1230 510 1430 510 {lab=VSS}
-N 1430 510 1510 510 {lab=VSS}
-N 1510 510 1710 510 {lab=VSS}
-N -300 730 -30 730 {lab=VSS}
-N -30 730 170 730 {lab=VSS}
-N 170 730 250 730 {lab=VSS}
-N 250 730 450 730 {lab=VSS}
-N 450 730 530 730 {lab=VSS}
-N 530 730 730 730 {lab=VSS}
-N 730 730 810 730 {lab=VSS}
-N 810 730 1010 730 {lab=VSS}
-N 1010 730 1090 730 {lab=VSS}
-N 1090 730 1290 730 {lab=VSS}
-N 1290 730 1370 730 {lab=VSS}
-N 1370 730 1570 730 {lab=VSS}
-N 1570 730 1650 730 {lab=VSS}
-N -300 950 30 950 {lab=VSS}
-N 30 950 110 950 {lab=VSS}
-N 110 950 310 950 {lab=VSS}
-N 310 950 390 950 {lab=VSS}
-N 390 950 590 950 {lab=VSS}
-N 590 950 670 950 {lab=VSS}
-N 670 950 870 950 {lab=VSS}
-N 870 950 950 950 {lab=VSS}
-N 950 950 1150 950 {lab=VSS}
-N 1150 950 1230 950 {lab=VSS}
-N 1230 950 1430 950 {lab=VSS}
-N 1430 950 1510 950 {lab=VSS}
-N 1510 950 1710 950 {lab=VSS}
-N -300 1170 -30 1170 {lab=VSS}
-N -30 1170 170 1170 {lab=VSS}
-N 170 1170 250 1170 {lab=VSS}
-N 250 1170 450 1170 {lab=VSS}
-N 450 1170 530 1170 {lab=VSS}
-N 530 1170 730 1170 {lab=VSS}
-N 730 1170 810 1170 {lab=VSS}
-N 810 1170 1010 1170 {lab=VSS}
-N 1010 1170 1090 1170 {lab=VSS}
-N 1090 1170 1290 1170 {lab=VSS}
-N 1290 1170 1370 1170 {lab=VSS}
-N 1370 1170 1570 1170 {lab=VSS}
-N 1570 1170 1650 1170 {lab=VSS}
-N 1650 1170 1680 1170 {lab=VSS}
-N -300 -200 -300 290 {lab=VSS}
-N -300 290 -300 510 {lab=VSS}
-N -300 510 -300 730 {lab=VSS}
-N -300 730 -300 950 {lab=VSS}
-N -300 950 -300 1170 {lab=VSS}
 N 20 -930 20 -1000 {lab=VDD}
 N 20 -900 80 -900 {lab=VDD}
 N 20 -800 80 -800 {lab=VDD}

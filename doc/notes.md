@@ -317,7 +317,7 @@ minutes, because its block deck took twice as long (see Model).
 
 ## Drawn leaves
 
-- eurvane_r13, eurvane_nl and eurvane_ptat are drawn by Magic scripts in `layout/`, each
+- eurvane_res, eurvane_nl and eurvane_ptat are drawn by Magic scripts in `layout/`, each
   with its own analog configuration (0 DRC errors and an LVS match in each). Their
   estimated wire loads were removed from the sheets.
 - The nonlinear diode M8 is drawn as eight W=10 fingers, and the centroid cells of the
@@ -345,9 +345,29 @@ minutes, because its block deck took twice as long (see Model).
   decision testbench measures 31.8 mV per uA at tt, so 300 nA is about 9 mV, and the power-up runs at tt search codes 50 and 15 with +300 and -300 nA. The trim
   sweep reads the PTAT unit threshold from the DAC's own PTAT unit in eurvane_trim,
   which is not drawn.
-- signoff's LVS merges series resistors, so it compares the total length of R1 and of R3.
-  The planted layout fault `tests/faults/eurvane_r13_layout_short.patch` shorts the first
-  R1 unit with a met3 strap, which LVS catches (`signoff run signoff/eurvane_r13.toml`).
+- R1 to R4 are one leaf, eurvane_res, of 245 res_high_po W=1 L=20 units in five rows of
+  49, with a dummy at each row end. `xschem/gen_res.py` types out both its sheet and the
+  placement that `layout/eurvane_res.tcl` draws, from the unit counts and unit size in the
+  Makefile. R1's ten units take every other place in the middle of the centre row. R2, R3
+  and R4 are spread over every row in pairs mirrored about the centre, so the centroid of
+  each string lies within 0.04 of a column of the array's centre. A string runs along a row,
+  comes back along the next, and changes rows over a met3 riser at the array's edge. Every
+  row sits in its own tap ring, whose long sides are the VSS rails.
+- The array is 14347 um2. Its own configuration gives 0 DRC errors, an LVS match, R3/R1 of
+  10.900 and R2/R4 of 1.0656 at tt, ss_cold and ff_hot, and R1 of 68.76 kOhm at tt, each
+  string carrying its current in the core (`signoff run signoff/eurvane_res.toml`).
+- signoff's LVS merges series resistors, so it compares the total length of each string.
+  Two planted layout faults are caught by LVS: a met3 strap that shorts the first R1 unit
+  (`tests/faults/eurvane_res_layout_short.patch`) and the first R3 unit of the bottom row
+  wired into the R4 string (`tests/faults/eurvane_res_wrong_string.patch`).
+- With the array drawn, the dc testbench at tt gives the figures it gave with R2 and R4 in
+  the sheets of eurvane_ctat and eurvane_sum: VREF 0.99412 V, 15.131 ppm/C, 52.296 dB and
+  code 34 (`signoff sim signoff/eurvane.toml dc --corner tt --samples 0`). The model
+  testbench at tt gives 0.471 mV and 13.875 ppm/C, the same as before.
+- The array's wiring adds about 580 fF over the inner nodes of the four strings. It lowers
+  the CTAT loop's phase margin by 2.4 to 3.0 degrees at every corner, to 64.4 degrees at
+  tt and ss_cold, and the CTAT start-up at tt takes 2.78 us instead of 2.48 us (stability
+  and loop_start testbenches, `signoff sim signoff/eurvane.toml BENCH`).
 
 ## Model
 
