@@ -90,7 +90,9 @@ names its resistor units (R1 R2 R3 R4, res_high_po W=1 L=20) and the dc testbenc
 | 4 | 10 65 109 61 | between attempts 2 and 3, by conductance | 21.6 ppm/C | 30.6 (ss_cold, ss_hot), 31.4 (ff_hot) |
 | 5 | 10 65 109 61 | as attempt 4, with K2 on its own long cascode (see Supply rejection) | 17.3 ppm/C | 23.9 (ss_cold, ss_hot), 26.2 (ff_hot) |
 
-Attempt 5 is the design (`signoff sim signoff/eurvane.toml dc --corner C --samples 0` for each corner C). The stretch limit of 12 ppm/C at tt is not met.
+| 6 | 10 65 109 61 | as attempt 5, with node B's leakage balanced on A (see Hot-end leakage) | 8.99 ppm/C | 23.1 (ss_cold, ss_hot), 12.2 (ff_hot), 5.3 (fs_hot) |
+
+Attempt 6 is the design (`signoff sim signoff/eurvane.toml dc --samples 0`, all five corners). It meets the stretch limit of 12 ppm/C at tt. At ss the curve now falls 3.8 mV from -40 to 125 C, and the leakage that lifted the hot end had halved its box figure before (17.3 ppm/C in attempt 5).
 
 - The first ff_hot figure (55.9 ppm/C) came from a testbench fault. In the dc testbench
   `reset` reloads the deck's own temperature, so a `set temp=27` placed before
@@ -98,6 +100,88 @@ Attempt 5 is the design (`signoff sim signoff/eurvane.toml dc --corner C --sampl
   125 C the ff amplifier has a systematic offset of 2.0 mV and the search chose code 28;
   at 27 C it has 0.1 mV and the search keeps code 32. The deck now sets the temperature
   after every `reset`, and ff_hot gives 31.4 ppm/C with attempt 4.
+
+## Hot-end leakage
+
+With attempt 5, VREF at tt (code 34 held, 1.8 V, extracted core) rose 0.34, 0.84 and
+2.48 mV from its 27 C value at 95, 110 and 125 C, and 1.94 to 2.66 mV from 95 to 125 C at
+the ss, ff and fs corners. With the junction areas of eurvane_ptat set to zero the rise was
+0.11, 0.05 and 0.01 mV (scratch decks built from the dc testbench's run folder, temperature
+points only). Node B carries the drains of M3 and s3 its sources. Their junctions leak to
+the substrate, so the core's mirror carries VR1/R1 plus that leakage, and M3's lower
+current raises VR1 as well. Every copy of pg_ptat copies both.
+
+The fix balances the leakage on the other side of the pair. Eight nfet_01v8 60/1.5 in one
+finger each sit beside the centroid array in eurvane_ptat, with their drains and gates on
+port JD and their sources on port JS, and the top level ties both ports to A. No channel
+current flows, and their diffusion leaks from A. A smaller current in M4 lowers VR1, which
+cancels the rise. The count was set on the drawn geometry (extracted core plus added cells,
+scratch decks, code 34):
+
+| 60/1.5 cells on A | tt | ss | ff | fs |
+|---|---|---|---|---|
+| none (attempt 5) | +2.14 | +1.94 | +2.50 | +2.66 |
+| 7 | +0.10 | -0.36 | +0.74 | +0.35 |
+| 8 | -0.19 | -0.69 | +0.49 | +0.01 |
+
+Values are VREF(125 C) - VREF(95 C) in mV, at 1.8 V (tt), 1.62 V (ss, fs) and 1.98 V (ff).
+The dc testbench now prints this figure as hot_rise_mv at every corner, with the own row
+hot_rise (within 0.3 mV) at tt. With eight cells it gives -0.194 mV at tt, -0.688 at ss,
++0.486 at ff_hot and +0.010 at fs_hot (`signoff sim signoff/eurvane.toml dc --samples 0`).
+The balance does not hold exactly over the corners, because the gain from M4's current to
+VR1 changes with the inversion level of the pair.
+
+Contributions at tt, code 34, 1.8 V, from the design as built (scratch decks built from the
+dc testbench's run folders of `signoff sim ... dc --corner tt` with and without
+`--schematic`). Each entry is the change of VREF(T) - VREF(27 C) that a leaf's junctions
+make, found by setting that leaf's junction areas to zero:
+
+| Junctions of | 95 C sch / ext | 110 C sch / ext | 125 C sch / ext |
+|---|---|---|---|
+| eurvane_ptat (with the junction cells) | -0.009 / -0.009 | -0.030 / -0.030 | -0.102 / -0.102 |
+| eurvane_ptat_amp | +0.002 / +0.002 | +0.008 / +0.009 | +0.027 / +0.027 |
+| eurvane_nl | +0.005 / +0.007 | +0.019 / +0.024 | +0.060 / +0.075 |
+| eurvane_ctat | -0.002 / -0.002 | -0.005 / -0.004 | -0.014 / -0.014 |
+| eurvane_sum | +0.006 / +0.006 | +0.023 / +0.023 | +0.074 / +0.075 |
+| eurvane_trim | 0.000 / 0.000 | +0.002 / +0.002 | +0.007 / +0.007 |
+| eurvane_startup | 0.000 / 0.000 | 0.000 / +0.001 | +0.002 / +0.002 |
+| whole circuit, VREF(T) - VREF(27 C) | +0.071 / +0.098 | -0.015 / +0.021 | -0.147 / -0.096 |
+
+All values are in mV. eurvane_res has no junctions. On the same runs (extracted core) the
+copies against their references and the cascode bias were:
+
+| | 27 C | 95 C | 110 C | 125 C |
+|---|---|---|---|---|
+| summing PTAT copy / MPB | -0.33% | +0.29% | +0.41% | +0.53% |
+| trim replica (sum M9) / MPB | +0.08% | +0.66% | +0.78% | +0.89% |
+| DAC replica (trim MPR) / MPB | -0.18% | -0.18% | -0.18% | -0.18% |
+| summing CTAT copy / R2 driver | -0.44% | -0.50% | -0.48% | -0.45% |
+| summing nonlinear copy / its reference | -0.23% | -0.06% | -0.04% | -0.02% |
+| VDD - pcas | 0.798 V | 0.750 V | 0.739 V | 0.728 V |
+| summing copies' VDS | 0.260 V | 0.319 V | 0.331 V | 0.343 V |
+
+The PTAT copy moves 0.86% against MPB over the range, because its VDS grows with
+temperature while MPB's stays fixed. That is part of the nominal curve, which the weights
+fit, and is left to the resizing of the weights.
+
+Failures met on the way:
+- Ten cells of the dummy ring with every terminal on A over-balanced the extracted core
+  (-1.28 mV at tt). Magic's extraction counted 343.7 um2 of diffusion on A against
+  226.2 um2 drawn (the node record of the `.ext` file), because it gives each finger its
+  drain share and also puts the node's whole area on one source terminal when source and
+  drain are one net. The junction cells now keep drains and sources on separate ports,
+  and the extracted areas equal the drawn ones (139.2 um2 on each of JD and JS).
+- Forty W=15 fingers on A made the operating point fail gmin stepping from -40 to 5 C,
+  and source stepping then left the trim latches on another code at 5 C in one dc run
+  (VREF 1.00004 V, input error -0.96 mV). With twenty fingers or fewer it converged. The
+  single-finger 60/1.5 cells converge by gmin stepping at every temperature point.
+- The count first came from scratch runs with one device for each four-finger cell,
+  which overstated a cell's leakage by about half: ten cells were predicted at -0.17 mV
+  and gave +0.77 mV once drawn. BSIM4 takes the gate-side edges of the strips at a lower
+  sidewall current, so the count was set on the drawn fingers.
+- The sheet's M3 units had a full source strip on each side (139.2 um2 on s3 against
+  104.4 um2 drawn), which left the schematic 0.50 mV under-balanced at tt. The sheet now
+  gives each unit the drawn one and a half strips.
 
 ## Trim step over temperature
 
