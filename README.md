@@ -102,7 +102,8 @@ line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
 everything that failed is on the pending list, `signoff/pending`. Besides it the build
 uses xschem, ngspice 45 with its vlnggen script, Verilator, OpenVAF, Icarus Verilog,
 Magic, OpenROAD-flow-scripts (with OpenROAD, Yosys and KLayout) under `FLOW_HOME`, GNU
-make, Python 3 with NumPy and pytest, and the SKY130 PDK under `PDK_ROOT`.
+make, Python 3 with NumPy and pytest, and the SKY130 PDK under `PDK_ROOT`. `make plots`,
+which draws the datasheet's curves and which CI does not run, also needs matplotlib.
 
 ## Use
 
