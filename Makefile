@@ -6,7 +6,7 @@ BUILD := build
 LEAVES := eurvane_startup eurvane_ptat eurvane_ptat_amp eurvane_trim eurvane_ctat eurvane_nl eurvane_res eurvane_sum
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all build netlists schematics layout layout_plots flow_plot weights crossings plots cosim model reset_test calbench test pytest signoff clean
+.PHONY: all build netlists schematics layout layout_plots flow_plot weights crossings hot_end plots cosim model reset_test calbench test pytest signoff clean
 
 all: build
 	signoff sim signoff/eurvane.toml powerup --corner tt
@@ -125,6 +125,15 @@ CROSSINGS := sf_res_low sf_res_high fs_res_low fs_res_high ss_cold_res_low ff_ho
 crossings: build
 	printf '%s\n' $(CROSSINGS) | xargs -P 3 -I{} \
 	  signoff sim crossings/eurvane_crossings.toml dc --corner {} --samples 0 --out build/crossings/{}
+
+# HOT-END CONTRIBUTIONS
+# Outside CI: the dc testbench at tt on the extracted core and on the schematics, then each
+# leaf's junctions set to zero in turn with the searched code held.
+hot_end: build
+	signoff sim signoff/eurvane.toml dc --corner tt --samples 0 --out $(BUILD)/signoff/hot_end_extracted
+	signoff sim signoff/eurvane.toml dc --corner tt --samples 0 --schematic --out $(BUILD)/signoff/hot_end_schematic
+	$(PYTHON) scripts/hot_end.py $(BUILD)/signoff/hot_end_extracted/spec/dc/tt --work $(BUILD)/hot_end/extracted
+	$(PYTHON) scripts/hot_end.py $(BUILD)/signoff/hot_end_schematic/spec/dc/tt --work $(BUILD)/hot_end/schematic
 
 # DATASHEET PLOTS
 # From single-corner runs of the dc, model and powerup testbenches and from the mismatch

@@ -131,10 +131,10 @@ hot_rise (within 0.3 mV) at tt. With eight cells it gives -0.194 mV at tt, -0.68
 The balance does not hold exactly over the corners, because the gain from M4's current to
 VR1 changes with the inversion level of the pair.
 
-Contributions at tt, code 34, 1.8 V, from the design as built (scratch decks built from the
-dc testbench's run folders of `signoff sim ... dc --corner tt` with and without
-`--schematic`). Each entry is the change of VREF(T) - VREF(27 C) that a leaf's junctions
-make, found by setting that leaf's junction areas to zero:
+Contributions at tt, code 34, 1.8 V, from the design as built (`make hot_end`, which
+reruns the temperature points of the dc testbench's run folder at tt, extracted and
+schematic, with the searched code held). Each entry is the change of VREF(T) - VREF(27 C)
+that a leaf's junctions make, found by setting that leaf's junction areas to zero:
 
 | Junctions of | 95 C sch / ext | 110 C sch / ext | 125 C sch / ext |
 |---|---|---|---|
