@@ -3,7 +3,7 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BUILD := build
 
-LEAVES := eurvane_startup eurvane_ptat eurvane_ptat_amp eurvane_trim eurvane_ctat eurvane_nl eurvane_res eurvane_sum
+LEAVES := eurvane_startup eurvane_ptat eurvane_ptat_amp eurvane_trim eurvane_ctat eurvane_nl eurvane_res eurvane_mirror eurvane_sum
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
 .PHONY: all build netlists schematics layout layout_plots flow_plot weights crossings plots cosim model reset_test calbench test pytest signoff clean
@@ -14,15 +14,29 @@ all: build
 build: netlists layout cosim model reset_test
 
 # SCHEMATICS
-# The leaf sheets are the source. Only the resistor array is typed out by a script,
-# its sheet and its layout's placement, in units as the weight fit chose them.
+# The leaf sheets are the source. Only the two arrays are typed out by scripts,
+# each its sheet and its layout's placement, the resistors in units as the weight
+# fit chose them.
 RES_UNITS := 10 65 109 61 # R1 R2 R3 R4
 RES_UNIT := --width 1 --length 20
 RES_ROWS := 5
 
+# Weight mirror units as LEAF.DEVICE:GATE:DRAIN:UNITS. Odd units take the middle
+# places in this order, so each weight's reference comes just before its copy.
+MIRROR_UNIT := --width 8 --length 20
+MIRROR_ROWS := 2
+MIRROR_RING := 1
+MIRROR_DEVICES := ptat.MPB:pg_ptat:db:1 sum.M3:pg_ptat:sumtop:1 \
+  ctat.M18:pg_ctat:drives:1 sum.M1:pg_ctat:sumtop:1 sum.M7:pg_ctat:reptop:1 ctat.M22:pg_ctat:drives:1 \
+  nl.M10:pg_nl:nls:1 sum.M2:pg_nl:sumnl:1 \
+  ptat.MPA:pg_ptat:da:1 sum.M9:pg_ptat:reptop:1 sum.M8:pg_nl:repnl:1 trim.MPR:pg_ptat:rs:1 \
+  ctat.M1:pg_ptat:q1s:1 nl.M1:pg_ptat:m8s:1
+
 schematics:
 	$(PYTHON) xschem/gen_res.py $(RES_UNIT) --rows $(RES_ROWS) --units $(RES_UNITS) \
 	  xschem/eurvane_res.sch layout/eurvane_res_plan.tcl
+	$(PYTHON) xschem/gen_mirror.py $(MIRROR_UNIT) --rows $(MIRROR_ROWS) --ring $(MIRROR_RING) \
+	  xschem/eurvane_mirror.sch layout/eurvane_mirror_plan.tcl benches/mirror_units.inc --devices $(MIRROR_DEVICES)
 
 netlists: $(NETLISTS)
 
@@ -37,7 +51,7 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 # Each drawn leaf is a Magic script that writes build/layout/CELL.gds, with the
 # common shapes in layout/draw.tcl. Magic exits 0
 # on a script error, so the GDS is checked instead.
-DRAWN := eurvane_res eurvane_nl eurvane_ptat eurvane_ptat_amp
+DRAWN := eurvane_res eurvane_mirror eurvane_nl eurvane_ptat eurvane_ptat_amp
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(DRAWN:%=$(BUILD)/layout/%.gds)
 
@@ -50,6 +64,7 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@test -s $@ || { cat $(BUILD)/layout/$*.log; exit 1; }
 
 $(BUILD)/layout/eurvane_res.gds: layout/eurvane_res_plan.tcl
+$(BUILD)/layout/eurvane_mirror.gds: layout/eurvane_mirror_plan.tcl
 
 # Pictures of the drawn leaves for doc/
 layout_plots: layout

@@ -1,0 +1,119 @@
+import sys
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "xschem"))
+import gen_mirror  # noqa: E402
+
+TODAY = ["ptat.MPB:pg_ptat:db:1", "sum.M3:pg_ptat:sumtop:1",
+         "ctat.M18:pg_ctat:drives:1", "sum.M1:pg_ctat:sumtop:1", "sum.M7:pg_ctat:reptop:1", "ctat.M22:pg_ctat:drives:1",
+         "nl.M10:pg_nl:nls:1", "sum.M2:pg_nl:sumnl:1",
+         "ptat.MPA:pg_ptat:da:1", "sum.M9:pg_ptat:reptop:1", "sum.M8:pg_nl:repnl:1", "trim.MPR:pg_ptat:rs:1",
+         "ctat.M1:pg_ptat:q1s:1", "nl.M1:pg_ptat:m8s:1"]
+
+
+def devices(texts):
+    return [gen_mirror.Device(text) for text in texts]
+
+
+def places(grid, label):
+    return [(row, column) for row, labels in enumerate(grid) for column, k in enumerate(labels) if k == label]
+
+
+def centroid(grid, label):
+    found = places(grid, label)
+    return (sum(p[0] for p in found) / len(found), sum(p[1] for p in found) / len(found))
+
+
+def test_every_unit_is_placed_once_inside_a_ring_of_dummies():
+    grid = gen_mirror.placement(devices(TODAY), 2, 1)
+    assert len(grid) == 4 and all(len(row) == 9 for row in grid)
+    assert grid[0] == ["D"] * 9 and grid[-1] == ["D"] * 9
+    assert all(row[0] == "D" and row[-1] == "D" for row in grid)
+    counts = Counter(label for row in grid for label in row)
+    assert counts["D"] == 36 - 14
+    assert all(counts[device.label] == 1 for device in devices(TODAY))
+
+
+def test_single_units_sit_beside_their_reference_from_the_centre():
+    grid = gen_mirror.placement(devices(TODAY), 2, 1)
+    assert places(grid, "ptat_MPB") == [(1, 4)]
+    assert places(grid, "sum_M3") == [(2, 4)]
+    assert places(grid, "nl_M10") == [(1, 2)]
+    assert places(grid, "sum_M2") == [(2, 2)]
+
+
+def test_the_two_r2_drivers_are_mirrored_about_the_centre():
+    grid = gen_mirror.placement(devices(TODAY), 2, 1)
+    (a,), (b,) = places(grid, "ctat_M18"), places(grid, "ctat_M22")
+    assert (a[0] + b[0]) / 2 == 1.5 and (a[1] + b[1]) / 2 == 4
+
+
+def test_even_devices_share_the_centre():
+    texts = [text.replace(":1", ":4") for text in TODAY[:8]]
+    grid = gen_mirror.placement(devices(texts), 4, 2)
+    centre = ((len(grid) - 1) / 2, (len(grid[0]) - 1) / 2)
+    for device in devices(texts):
+        assert len(places(grid, device.label)) == 4
+        assert centroid(grid, device.label) == pytest.approx(centre)
+
+
+def test_an_odd_unit_count_keeps_its_pairs_mirrored():
+    texts = ["ptat.MPB:pg_ptat:db:3", "sum.M3:pg_ptat:sumtop:3", "nl.M10:pg_nl:nls:2"]
+    grid = gen_mirror.placement(devices(texts), 2, 1)
+    counts = Counter(label for row in grid for label in row)
+    assert counts["ptat_MPB"] == 3 and counts["sum_M3"] == 3 and counts["nl_M10"] == 2
+    assert len(grid[0]) == 5 + 2
+    assert counts["D"] == 4 * 7 - 8
+    assert (1, 3) in places(grid, "ptat_MPB") and (2, 3) in places(grid, "sum_M3")
+    centre = ((len(grid) - 1) / 2, (len(grid[0]) - 1) / 2)
+    assert centroid(grid, "nl_M10") == pytest.approx(centre)
+
+
+def test_spare_places_become_dummies():
+    texts = ["ptat.MPB:pg_ptat:db:1", "sum.M3:pg_ptat:sumtop:1", "nl.M10:pg_nl:nls:1"]
+    grid = gen_mirror.placement(devices(texts), 2, 1)
+    counts = Counter(label for row in grid for label in row)
+    assert None not in counts
+    assert counts["D"] == 4 * 5 - 3
+
+
+def test_ports_do_not_follow_the_list_order():
+    forward = gen_mirror.ports(devices(TODAY))
+    backward = gen_mirror.ports(devices(list(reversed(TODAY))))
+    assert forward == backward
+    assert forward[:4] == ["VDD", "pg_ctat", "pg_nl", "pg_ptat"]
+    assert len(forward) == 4 + 11
+
+
+@pytest.mark.parametrize("text", ["ptat.MPB:pg_ptat:db", "MPB:pg_ptat:db:1", "ptat.MPB:pg_ptat:db:0",
+                                  "ptat.MPB:pg_ptat:db:two"])
+def test_a_garbled_device_fails(text):
+    with pytest.raises(SystemExit):
+        gen_mirror.Device(text)
+
+
+def test_a_device_listed_twice_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        gen_mirror.main([str(tmp_path / "a.sch"), str(tmp_path / "a.tcl"), str(tmp_path / "a.inc"),
+                         "--devices", "ptat.MPB:pg_ptat:db:1", "ptat.MPB:pg_ptat:da:1"])
+
+
+def test_the_sheet_plan_and_counts_agree(tmp_path):
+    texts = list(TODAY)
+    texts[0] = "ptat.MPB:pg_ptat:db:2"
+    gen_mirror.main(["--width", "16", "--length", "40", str(tmp_path / "m.sch"), str(tmp_path / "m.tcl"),
+                     str(tmp_path / "m.inc"), "--devices", *texts])
+    sheet = (tmp_path / "m.sch").read_text()
+    plan = (tmp_path / "m.tcl").read_text()
+    counts = (tmp_path / "m.inc").read_text()
+    dummies = plan.count(" D") + plan.count("{D")
+    assert sheet.count("sky130_fd_pr/pfet_01v8_lvt.sym") == 15 + dummies
+    assert sheet.count("name=MD") == dummies
+    assert "name=Mptat_MPB_2\n" in sheet and "name=Mptat_MPB_3\n" not in sheet
+    assert "W=16\nL=40\n" in sheet and "set unit_w 16" in plan and "set unit_l 40" in plan
+    assert ".csparam units_pg_ptat_db = 2" in counts
+    assert ".csparam units_pg_ctat_drives = 2" in counts
+    assert plan.count("ptat_MPB") == 1 + 2

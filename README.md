@@ -115,7 +115,7 @@ make test   # what CI runs: pytest, then signoff run on each drawn leaf and on s
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics, one block a file, and the script that types out the R1 and R3 array |
+| xschem/ | leaf schematics, one block a file, and the scripts that type out the resistor array and the weight mirror array |
 | spice/ | the hand-written top level `eurvane` and the controller's cosimulation wrapper |
 | rtl/ | the calibration controller and its d_cosim wrapper |
 | model/ | the Verilog-A model of the reference, compiled by OpenVAF |

@@ -368,6 +368,34 @@ minutes, because its block deck took twice as long (see Model).
   the CTAT loop's phase margin by 2.4 to 3.0 degrees at every corner, to 64.4 degrees at
   tt and ss_cold, and the CTAT start-up at tt takes 2.78 us instead of 2.48 us (stability
   and loop_start testbenches, `signoff sim signoff/eurvane.toml BENCH`).
+- Every pfet unit that sets a weight is drawn in one leaf, eurvane_mirror, which the top
+  level does not use yet. The units are still in the sheets of eurvane_ptat, eurvane_ctat,
+  eurvane_nl, eurvane_sum and eurvane_trim, which are being resized. `xschem/gen_mirror.py`
+  types out the leaf's sheet, the placement that `layout/eurvane_mirror.tcl` draws and the
+  unit counts that the mirror testbench reads. Its inputs are in the Makefile: the unit
+  size, the rows, the width of the dummy ring, and each device's gate, drain and unit count.
+- Units of a device go in pairs of places mirrored about the array's centre, so the
+  centroid of a device with an even count lies on the centre. Odd units take the places
+  nearest the centre, column by column and in the order of the list, and the array then
+  has an odd number of columns so that the places left for the pairs stay mirrored. A
+  weight's reference is listed just before its copy, so the two sit side by side.
+- Today every device is one W=8 L=20 unit, 14 units in two rows of seven. MPB sits under
+  sum M3 in the centre column, ctat M18 under sum M1 and nl M10 under sum M2, and the two
+  R2 drivers (M18, M22) are mirrored about the centre. A ring of 22 dummies with gate,
+  drain and source on VDD surrounds them, all in one nwell with its tap ring and a tap
+  strip between rows.
+- Each row has a channel above it with one met3 track for each net that its units reach.
+  Gate tracks end on met2 risers left of the array and drain tracks on risers right of
+  it, each riser with its pin, and the VDD tracks end on the tap ring.
+- The array is 211.7 x 74.0 um (15669 um2). Its own configuration gives 0 DRC errors, an
+  LVS match of 36 devices and 15 ports, and a worst copy error of 0.00005% at tt, 0.00024%
+  at ss_cold and 0.00068% at ff_hot against a limit of 0.1% (`signoff run
+  signoff/eurvane_mirror.toml`). The testbench holds every drain 0.5 V under VDD and drives
+  one gate at a time 0.8 V under VDD, which gives 964 nA a unit at tt, 210 nA at ss_cold
+  and 2176 nA at ff_hot. With the idle gates on VDD, their units leaked 0.044% of a unit
+  into sumtop and reptop at ff_hot. The idle gates now sit 0.3 V above VDD.
+- The planted fault puts the gate of sum M3 on pg_ctat
+  (`tests/faults/eurvane_mirror_wrong_gate.patch`), and LVS catches it.
 
 ## Model
 
