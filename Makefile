@@ -21,8 +21,9 @@ RES_UNITS := 10 65 109 61 # R1 R2 R3 R4
 RES_UNIT := --width 1 --length 20
 RES_ROWS := 5
 
-# Weight mirror units as LEAF.DEVICE:GATE:DRAIN:UNITS. Odd units take the middle
-# places in this order, so each weight's reference comes just before its copy.
+# Weight mirror units as LEAF.DEVICE:GATE:DRAIN:UNITS, with an optional :WIDTH that
+# draws one device at its own width. Odd units take the middle places in this order,
+# so each weight's reference comes just before its copy.
 MIRROR_UNIT := --width 8 --length 20
 MIRROR_ROWS := 2
 MIRROR_RING := 1

@@ -4,7 +4,13 @@ Eurvane nonlinear generator: VGS8 across R3 with a PTAT bias from diode-connecte
 
 * BENCH
 Vsupply vdd 0 dc {vdd}
-Xdut vdd 0 pg_ptat pcas xs xs pg_nl eurvane_nl
+Xdut vdd 0 pcas xs xs pg_nl m8s nls eurvane_nl
+
+* MIRROR UNITS
+* M8's PTAT unit and the pg_nl diode unit sit in the weight mirror array; these
+* stand in for them, with the array's drawn junctions.
+Xm1 m8s pg_ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=20 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xm10 nls pg_nl vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=20 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * PTAT BIAS
 * 1 uA at 27 C, proportional to absolute temperature, into a PTAT unit diode

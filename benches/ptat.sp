@@ -4,7 +4,13 @@ Eurvane PTAT generator: VGS difference of the subthreshold pair at a 1 uA bias
 
 * BENCH
 Vsupply vdd 0 dc {vdd}
-Xdut vdd 0 pg_ptat pcas a b s3 sense a a eurvane_ptat
+Xdut vdd 0 pg_ptat pcas a b s3 sense a a da db eurvane_ptat
+
+* CORE MIRROR
+* The two mirror units sit in the weight mirror array; these stand in for them,
+* with the array's drawn junctions.
+Xmpa da pg_ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=20 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xmpb db pg_ptat vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=20 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * PTAT BIAS
 * 1 uA at 27 C, proportional to absolute temperature, into a PTAT unit diode,

@@ -40,11 +40,13 @@ set numdgt=10
 * Every ac run finds its own operating point, by ngspice's transient fallback
 * where stepping fails, so it is read back from the devices after each run (the
 * node vectors then hold the ac solution). The windows hold the loops' one state
-* at every corner with margin and exclude the CTAT drivers-off state.
-set op_vref = "(@vsupply[dc] - @m.xdut.xcore.xsum.xm1.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xcore.xsum.xm4.msky130_fd_pr__pfet_01v8_lvt[vds])"
-set op_ptat = "(@m.xdut.xcore.xctat.xm1.msky130_fd_pr__pfet_01v8_lvt[id] * 1e6)"
-set op_ctat = "((@m.xdut.xcore.xctat.xm18.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xctat.xm22.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6)"
-set op_nl = "(@m.xdut.xcore.xsum.xm2.msky130_fd_pr__pfet_01v8_lvt[id] * 1e6)"
+* at every corner with margin and exclude the CTAT drivers-off state. The mirror
+* units are read through their cascodes, and VREF through M4 (its body is on VDD
+* and its source on sumtop), because the array is simulated from its extraction.
+set op_vref = "(@vsupply[dc] + @m.xdut.xcore.xsum.xm4.msky130_fd_pr__pfet_01v8_lvt[vbs] - @m.xdut.xcore.xsum.xm4.msky130_fd_pr__pfet_01v8_lvt[vds])"
+set op_ptat = "(@m.xdut.xcore.xctat.xm2.msky130_fd_pr__pfet_01v8_lvt[id] * 1e6)"
+set op_ctat = "((@m.xdut.xcore.xctat.xm19.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xctat.xm23.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6)"
+set op_nl = "(@m.xdut.xcore.xsum.xm5.msky130_fd_pr__pfet_01v8_lvt[id] * 1e6)"
 set op_balance = "(@m.xdut.xcore.xctat.xm8.msky130_fd_pr__nfet_01v8_lvt[id] / @m.xdut.xcore.xctat.xm9.msky130_fd_pr__nfet_01v8_lvt[id])"
 set op_check = "(($op_vref lt 0.9) + ($op_vref gt 1.1) + ($op_ptat lt 0.4) + ($op_ptat gt 2) + ($op_ctat lt 0.6) + ($op_ctat gt 3) + ($op_nl lt 0.2) + ($op_nl gt 1.2) + (abs($op_balance - 1) gt 0.2))"
 

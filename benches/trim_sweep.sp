@@ -84,8 +84,9 @@ foreach celsius -40 27 125
     end
     set error$step$tname = $&error_now
     if $step eq 32
-      * The DAC's PTAT unit is read, because the drawn amplifier's devices are renumbered.
-      let vth_unit = @m.xdut.xcore.xtrim.xmpr.msky130_fd_pr__pfet_01v8_lvt[vth]
+      * The limit leg's PTAT unit is read, because the drawn amplifier's and the mirror
+      * array's devices are renumbered.
+      let vth_unit = @m.xdut.xcore.xtrim.xmpl.msky130_fd_pr__pfet_01v8_lvt[vth]
       let vsg_low = vth_unit + (v(vdd)[last] - v(xdut.pg_ptat)[last] - vth_unit)/3
       set vsg_low = $&vsg_low
       echo "PTAT unit threshold at $celsius C: $&vth_unit V"

@@ -20,6 +20,16 @@ Bweights weight_ctat 0 v={k1*r4_units/(drive_ctat*r2_units)}
 Bweightn weight_nl 0 v={k2*r4_units/(drive_nl*r3_units)}
 Bweightp weight_ptat 0 v={k3*r4_units/r1_units}
 
+* CTAT COPY ALONE
+* K1 and K3 share sumtop inside the array, so a second array with only pg_ctat on
+* gives K1 at the same gate and drain voltages, and K3 is the rest of sumtop, read
+* through its cascodes M4 and M6.
+Vgateoff gate_off 0 dc {vdd + 0.3}
+Vheld held 0 dc {vdd - 0.5}
+Xprobe vdd xdut.pg_ctat gate_off gate_off held held held held held held held held held held sumtop_probe eurvane_mirror
+Eprobe sumtop_hold 0 xdut.xcore.sumtop 0 1
+Vprobe sumtop_hold sumtop_probe dc 0
+
 * HELD CODE
 .include trim_hold.inc
 
@@ -29,16 +39,17 @@ set numdgt=10
 shell rm -f weights.txt
 echo "temp veb vgs8 vr1 vref" > weights.txt
 save vref weight_ctat weight_nl weight_ptat
-save @m.xdut.xcore.xsum.xm1.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xdut.xcore.xsum.xm2.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xdut.xcore.xsum.xm3.msky130_fd_pr__pfet_01v8_lvt[id]
+save vprobe#branch
+save @m.xdut.xcore.xsum.xm4.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xdut.xcore.xsum.xm5.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xdut.xcore.xsum.xm6.msky130_fd_pr__pfet_01v8_lvt[id]
 foreach celsius -40 -30 -20 -10 0 10 20 27 35 45 55 65 75 85 95 105 115 125
   set temp=$celsius
   tran 0.1u 2u
   let last = length(vref) - 1
-  let ctat = @m.xdut.xcore.xsum.xm1.msky130_fd_pr__pfet_01v8_lvt[id][last]
-  let nl = @m.xdut.xcore.xsum.xm2.msky130_fd_pr__pfet_01v8_lvt[id][last]
-  let ptat = @m.xdut.xcore.xsum.xm3.msky130_fd_pr__pfet_01v8_lvt[id][last]
+  let ctat = abs(i(vprobe)[last])
+  let nl = @m.xdut.xcore.xsum.xm5.msky130_fd_pr__pfet_01v8_lvt[id][last]
+  let ptat = @m.xdut.xcore.xsum.xm4.msky130_fd_pr__pfet_01v8_lvt[id][last] + @m.xdut.xcore.xsum.xm6.msky130_fd_pr__pfet_01v8_lvt[id][last] - ctat
   let total = ctat + nl + ptat
   let veb = vref[last]*ctat/total/weight_ctat[last]
   let vgs8 = vref[last]*nl/total/weight_nl[last]

@@ -5,7 +5,16 @@ set here [file dirname [info script]]
 source [file join $here eurvane_mirror_plan.tcl]
 source [file join $here draw.tcl]
 
-set unit [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt w $unit_w l $unit_l nf 1 guard 0]
+# One cell for each width in the plan, which is the unit width unless a device names its own
+set widths [dict create $unit_w 1]
+foreach {label nets} $devices {dict set widths [lindex $nets 2] 1}
+foreach width [dict keys $widths] {
+  set units($width) [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt w $width l $unit_l nf 1 guard 0]
+}
+proc width_of {label} {
+  if {$label eq "D"} {return $::unit_w}
+  return [lindex [dict get $::devices $label] 2]
+}
 
 load $cell
 snap internal
@@ -45,11 +54,10 @@ for {set row 0} {$row < $rows} {incr row} {
 
 # GEOMETRY
 # The unit is centred on its origin, its source and drain strips at +-(L/2 + 0.145) um
-# and its upper gate contact at W/2 + 0.32 um.
+# and its upper gate contact at W/2 + 0.32 um. Rows are spaced for the unit width.
 set pitch [expr {$unit_l + 1.78}]
 set row_pitch [expr {$unit_w + 0.9 * $tracks + 2.6}]
 set strip [expr {$unit_l / 2.0 + 0.145}]
-set gate_y [expr {$unit_w / 2.0 + 0.32}]
 
 proc xc {column} {return [expr {$column * $::pitch}]}
 proc yc {row} {return [expr {$row * $::row_pitch}]}
@@ -79,7 +87,7 @@ for {set row 0} {$row < $rows} {incr row} {
   for {set column 0} {$column < $columns} {incr column} {
     box values [expr {round(200 * [xc $column])}] [expr {round(200 * [yc $row])}] \
       [expr {round(200 * [xc $column])}] [expr {round(200 * [yc $row])}]
-    getcell $unit child 0 0
+    getcell $units([width_of [lindex $plan $row $column]]) child 0 0
   }
 }
 
@@ -105,7 +113,7 @@ for {set row 0} {$row < $rows} {incr row} {
       lassign [dict get $devices $label] gate drain
     }
     stub $row [expr {$x - $strip}] $y VDD
-    stub $row $x [expr {$y + $gate_y}] $gate
+    stub $row $x [expr {$y + [width_of $label] / 2.0 + 0.32}] $gate
     stub $row [expr {$x + $strip}] $y $drain
   }
 }

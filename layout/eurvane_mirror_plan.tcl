@@ -3,20 +3,20 @@ set unit_w 8
 set unit_l 20
 set ports {VDD pg_ctat pg_nl pg_ptat da db drives m8s nls q1s repnl reptop rs sumnl sumtop}
 set devices {
-  ptat_MPB {pg_ptat db}
-  sum_M3 {pg_ptat sumtop}
-  ctat_M18 {pg_ctat drives}
-  sum_M1 {pg_ctat sumtop}
-  sum_M7 {pg_ctat reptop}
-  ctat_M22 {pg_ctat drives}
-  nl_M10 {pg_nl nls}
-  sum_M2 {pg_nl sumnl}
-  ptat_MPA {pg_ptat da}
-  sum_M9 {pg_ptat reptop}
-  sum_M8 {pg_nl repnl}
-  trim_MPR {pg_ptat rs}
-  ctat_M1 {pg_ptat q1s}
-  nl_M1 {pg_ptat m8s}
+  ptat_MPB {pg_ptat db 8}
+  sum_M3 {pg_ptat sumtop 8}
+  ctat_M18 {pg_ctat drives 8}
+  sum_M1 {pg_ctat sumtop 8}
+  sum_M7 {pg_ctat reptop 8}
+  ctat_M22 {pg_ctat drives 8}
+  nl_M10 {pg_nl nls 8}
+  sum_M2 {pg_nl sumnl 8}
+  ptat_MPA {pg_ptat da 8}
+  sum_M9 {pg_ptat reptop 8}
+  sum_M8 {pg_nl repnl 8}
+  trim_MPR {pg_ptat rs 8}
+  ctat_M1 {pg_ptat q1s 8}
+  nl_M1 {pg_ptat m8s 8}
 }
 set plan {
   {D D D D D D D D D}

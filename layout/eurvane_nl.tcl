@@ -1,4 +1,4 @@
-# Nonlinear generator: M8 bias copy, follower M9, pg_nl diode and C3
+# Nonlinear generator: cascodes of the M8 bias and the pg_nl diode, M8, follower M9 and C3
 
 set cell eurvane_nl
 load $cell
@@ -27,8 +27,6 @@ proc track {y x0 x1} {rect m3 [expr {$x0 - 0.23}] [expr {$y - 0.23}] [expr {$x1 
 # and +-(W/2 + 0.275) on an nfet.
 set yp 16.1
 set yn 0
-device sky130_fd_pr__pfet_01v8_lvt 0 $yp w 8 l 20 nf 1
-device sky130_fd_pr__pfet_01v8_lvt 21.78 $yp w 8 l 20 nf 1
 device sky130_fd_pr__pfet_01v8_lvt 34.06 $yp w 8 l 1 nf 1
 device sky130_fd_pr__pfet_01v8_lvt 36.84 $yp w 8 l 1 nf 1
 # M8 in eight fingers of 10 um; LVS merges them into the sheet's single 80 um device.
@@ -40,7 +38,6 @@ set t_drain8 7.2
 set t_pg_nl 8.1
 set t_nls 9.0
 set t_m8s 9.9
-set t_pg_ptat 22.3
 set t_pcas 23.2
 set t_g8 -7.2
 set t_xs -8.1
@@ -54,18 +51,14 @@ rect nwell -11.6 [expr {$p_bottom - 0.5}] 39.4 [expr {$p_top + 0.5}]
 ring nsc nsd -11.1 $p_bottom 38.9 $p_top
 ring psc psd -4.3 $n_bottom 13.6 $n_top
 
-# M1 AND M2
-rail_stub -10.145 $yp $p_top
-stub 0 [expr {$yp + 4.32}] $t_pg_ptat
-stub 10.145 $yp $t_m8s
+# M2
+# M1 and M10, the units above M2 and M11, sit in the weight mirror array and
+# reach them on m8s and nls.
 stub 33.415 $yp $t_m8s
 stub 34.705 $yp $t_drain8
 stub 34.06 [expr {$yp + 4.32}] $t_pcas
 
-# M10 AND M11
-rail_stub 11.635 $yp $p_top
-stub 21.78 [expr {$yp - 4.32}] $t_pg_nl
-stub 31.925 $yp $t_nls
+# M11
 stub 36.195 $yp $t_nls
 stub 37.485 $yp $t_pg_nl
 stub 36.84 [expr {$yp + 4.32}] $t_pcas
@@ -96,23 +89,23 @@ via23 13.6 -5
 rect m3 13.37 -5.25 [expr {$cx - 25}] -4.75
 
 # BUSES
-track $t_m8s 10.145 33.415
-track $t_nls 31.925 36.195
+track $t_m8s 33.415 33.415
+track $t_nls 36.195 36.195
 track $t_pg_nl 12.645 37.485
 track $t_drain8 -1.87 39.8
 track $t_pcas 34.06 36.84
-track $t_pg_ptat 0 0
 track $t_g8 [expr {2 - 3.5 * 1.29}] [expr {2 - 3.5 * 1.29}]
 track $t_xs 11.355 11.355
 
 # PORTS
 pin VDD 1 metal1 -11.1 [expr {$yp}]
 pin VSS 2 metal1 -4.3 $yn
-pin pg_ptat 3 metal3 0 $t_pg_ptat
-pin pcas 4 metal3 36.84 $t_pcas
-pin g8 5 metal3 [expr {2 - 3.5 * 1.29}] $t_g8
-pin xs 6 metal3 11.355 $t_xs
-pin pg_nl 7 metal3 37.485 $t_pg_nl
+pin pcas 3 metal3 36.84 $t_pcas
+pin g8 4 metal3 [expr {2 - 3.5 * 1.29}] $t_g8
+pin xs 5 metal3 11.355 $t_xs
+pin pg_nl 6 metal3 37.485 $t_pg_nl
+pin m8s 7 metal3 33.415 $t_m8s
+pin nls 8 metal3 36.195 $t_nls
 
 select top cell
 gds write build/layout/$cell.gds

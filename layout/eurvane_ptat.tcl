@@ -178,7 +178,8 @@ device sky130_fd_pr__nfet_01v8 56 $ys w 2 l 4 nf 1
 
 # MIRROR ROW
 # pfet_01v8_lvt units 8/20 side by side, then the 8/1 cascodes and MPD 1/3,
-# in one nwell with its own tap ring.
+# in one nwell with its own tap ring. The core's mirror units MPA and MPB sit in
+# the weight mirror array and reach the cascodes on da and db.
 set yp 105.6
 set p_left -11.1
 set p_right 87.0
@@ -197,7 +198,7 @@ set g_top [expr {$yp + 4.32}]
 
 rect nwell [expr {$p_left - 0.5}] [expr {$p_bottom - 0.5}] [expr {$p_right + 0.5}] [expr {$p_top + 0.5}]
 ring nsc nsd $p_left $p_bottom $p_right $p_top
-foreach {x} {0 21.78 43.56 65.34} {
+foreach {x} {0 21.78} {
   device sky130_fd_pr__pfet_01v8_lvt $x $yp w 8 l 20 nf 1
   rail_stub [expr {$x - 10.145}] $yp $p_top
   stub $x $g_top $t_pg_ptat
@@ -206,11 +207,9 @@ device sky130_fd_pr__pfet_01v8_lvt 77.62 $yp w 8 l 1 nf 1
 device sky130_fd_pr__pfet_01v8_lvt 80.4 $yp w 8 l 1 nf 1
 device sky130_fd_pr__pfet_01v8_lvt 84.18 $yp w 1 l 3 nf 1
 
-# MPS, MPC, MPA, MPB drains
+# MPS and MPC drains
 stub 10.145 $yp $t_sense
 stub 31.925 $yp $t_nb
-stub 53.705 $yp $t_da
-stub 75.485 $yp $t_db
 
 # MCA and MCB
 stub 76.975 $yp $t_da
@@ -236,8 +235,8 @@ stub 58.145 $ys $t_pcas
 # ROW TRACKS
 track $t_sense 10.145 12.0
 track $t_nb 31.925 56
-track $t_da 53.705 76.975
-track $t_db 75.485 79.755
+track $t_da 76.975 76.975
+track $t_db 79.755 79.755
 track $t_a $a_spine 78.265
 track $t_b $b_spine 81.045
 track $t_pcas 58.145 87.8
@@ -272,6 +271,8 @@ pin s3 7 metal3 $s3_spine [upper_track 0 s3]
 pin sense 8 metal3 12.0 $t_sense
 pin JD 9 metal3 [expr {$jx + 0.895}] $t_jd
 pin JS 10 metal3 [expr {$jx - 0.895}] $t_js
+pin da 11 metal3 76.975 $t_da
+pin db 12 metal3 79.755 $t_db
 
 select top cell
 gds write build/layout/$cell.gds

@@ -52,13 +52,15 @@ BLOCKS_DECK = """Eurvane model parameters: the three generators and the summing 
 .param vdd={vdd}
 
 Vsupply vdd 0 dc {vdd}
+Vgateoff gate_off 0 dc {{vdd + 0.3}}
+Vheld held 0 dc {{vdd - 0.5}}
 
 * PTAT CORE AT THE HELD CODE
 * The latches are held cleared, which is code 32, and the amplifier runs closed loop.
 xstart vdd 0 pg_ptat sense kick eurvane_startup
-xptat vdd 0 pg_ptat pcas a b s3 sense a a eurvane_ptat
+xptat vdd 0 pg_ptat pcas a b s3 sense a a da db eurvane_ptat
 xamp vdd 0 a b pg_ptat pg_ptat pcas 0 vdd 0 vdd sign trim_p trim_n eurvane_ptat_amp
-xtrim vdd 0 0 0 0 0 0 0 0 0 vdd iref trim_p trim_n pg_ptat pcas eurvane_trim
+xtrim vdd 0 0 0 0 0 0 0 0 0 vdd iref trim_p trim_n pg_ptat pcas rs eurvane_trim
 xres 0 s3 r3top r2top vref_sum eurvane_res
 
 * PTAT CORES AT CODES 16 AND 48, FOR THE TRIM STEP
@@ -72,13 +74,23 @@ Vr4sense r4top r4_0 dc 0
 {step_cores}
 
 * CTAT AND NONLINEAR GENERATORS ON THE CORE'S BIAS
-xctat vdd 0 pg_ptat pcas pg_ctat pg_ctat r2top eurvane_ctat
-xnl vdd 0 pg_ptat pcas r3top r3top pg_nl eurvane_nl
+xctat vdd 0 pg_ptat pcas pg_ctat r2top q1s drives eurvane_ctat
+xnl vdd 0 pcas r3top r3top pg_nl m8s nls eurvane_nl
 
-* SUMMING MIRROR ON THE GENERATORS' GATES
+* WEIGHT MIRROR ARRAY AND SUMMING CASCODES ON THE GENERATORS' GATES
 * Its unit copies sit close to saturation, so each copies its generator within
 * 0.3 to 0.5% only at the generators' own gate and drain voltages.
-xsum vdd 0 pg_ptat pg_ctat pg_nl pcas vref_sum iref eurvane_sum
+xmirror vdd pg_ctat pg_nl pg_ptat da db drives m8s nls q1s repnl reptop rs sumnl sumtop eurvane_mirror
+Vsumtop sumtop sumtop_sum dc 0
+Vsumnl sumnl sumnl_sum dc 0
+xsum vdd 0 pcas vref_sum iref sumtop_sum sumnl_sum reptop repnl eurvane_sum
+
+* CTAT COPY ALONE
+* K1 and K3 share sumtop inside the array, so a second array with only pg_ctat on
+* gives K1 at the same gate and drain voltages, and K3 is the rest of sumtop.
+xprobe vdd pg_ctat gate_off gate_off held held held held held held held held held held sumtop_probe eurvane_mirror
+Eprobe sumtop_hold 0 sumtop 0 1
+Vprobe sumtop_hold sumtop_probe dc 0
 
 .control
 set num_threads=1
@@ -88,16 +100,15 @@ set wr_vecnames
 * Only what the table needs is saved: with every node saved the sweep took twice as long.
 save v(s3) v(a) v(b) v(r2top) v(r3top) v(vref_sum)
 save v(a_48) v(b_48) v(a_16) v(b_16) v(s3_16) v(s3_48)
-save @m.xsum.xm1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xsum.xm2.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xsum.xm3.msky130_fd_pr__pfet_01v8_lvt[id]
+save vsumtop#branch vsumnl#branch vprobe#branch
 dc temp {first} {last} {step}
 let vr1 = v(s3)
 let error = v(a) - v(b)
 let vbe = v(r2top)
 let vgs8 = v(r3top)
-let copy_ctat = abs(@m.xsum.xm1.msky130_fd_pr__pfet_01v8_lvt[id])
-let copy_nl = abs(@m.xsum.xm2.msky130_fd_pr__pfet_01v8_lvt[id])
-let copy_ptat = abs(@m.xsum.xm3.msky130_fd_pr__pfet_01v8_lvt[id])
+let copy_ctat = abs(i(vprobe))
+let copy_nl = abs(i(vsumnl))
+let copy_ptat = abs(i(vsumtop)) - copy_ctat
 let per_amp = v(vref_sum) / (copy_ctat + copy_nl + copy_ptat)
 let w_ptat = per_amp * copy_ptat / vr1
 let w_ctat = per_amp * copy_ctat / vbe
@@ -121,11 +132,11 @@ Vsupply vdd 0 dc {vdd}
 * cascode bias diode like the PTAT generator's.
 Bcas pcas 0 i = {ifit} * (temper + 273.15) / 300.15
 Xcas pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=3 nf=1
-xctat_low vdd 0 pg_low pcas ctat_low ctat_low r2_low eurvane_ctat
-xctat_high vdd 0 pg_high pcas ctat_high ctat_high r2_high eurvane_ctat
-xnl_low vdd 0 pg_low_n pcas xs_low xs_low pg_nl_low eurvane_nl
+xctat_low vdd 0 pg_low pcas ctat_low r2_low q1s_low drives_low eurvane_ctat
+xctat_high vdd 0 pg_high pcas ctat_high r2_high q1s_high drives_high eurvane_ctat
+xnl_low vdd 0 pcas xs_low xs_low pg_nl_low m8s_low nls_low eurvane_nl
 xres_low 0 s3_low xs_low r2_low vref_low eurvane_res
-xnl_high vdd 0 pg_high_n pcas xs_high xs_high pg_nl_high eurvane_nl
+xnl_high vdd 0 pcas xs_high xs_high pg_nl_high m8s_high nls_high eurvane_nl
 xres_high 0 s3_high xs_high r2_high vref_high eurvane_res
 Xunit_low unit_low pg_low vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=20 nf=1
 Xcas_low pg_low pcas unit_low vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1
@@ -139,6 +150,10 @@ Bbias_low_n pg_low_n 0 i = {ifit} * (temper + 273.15) / 300.15
 Xunit_high_n unit_high_n pg_high_n vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=20 nf=1
 Xcas_high_n pg_high_n pcas unit_high_n vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1
 Bbias_high_n pg_high_n 0 i = {ifit} * {bias_step} * (temper + 273.15) / 300.15
+
+* MIRROR UNITS
+* The generators' units sit in the weight mirror array; these stand in for them.
+{units}
 
 .control
 set num_threads=1
@@ -191,15 +206,31 @@ def resistor_string(name, units):
                      for k in range(units))
 
 
+def stand_in_units():
+    """Plain units for the generators' mirror units in the bias deck, with the array's junctions."""
+    unit = "sky130_fd_pr__pfet_01v8_lvt W=8 L=20 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58"
+    lines = []
+    for side in ("low", "high"):
+        lines += [f"Xq1s_{side} q1s_{side} pg_{side} vdd vdd {unit}",
+                  f"Xdrive1_{side} drives_{side} ctat_{side} vdd vdd {unit}",
+                  f"Xdrive2_{side} drives_{side} ctat_{side} vdd vdd {unit}",
+                  f"Xm8s_{side} m8s_{side} pg_{side}_n vdd vdd {unit}",
+                  f"Xnls_{side} nls_{side} pg_nl_{side} vdd vdd {unit}"]
+    return "\n".join(lines)
+
+
 def step_core(code):
     """A PTAT core whose DAC takes code through the search select, in DC."""
     bits = " ".join("vdd" if (code >> bit) & 1 else "0" for bit in range(5, -1, -1))
     return "\n".join([
         f"xstart_{code} vdd 0 pg_{code} sense_{code} kick_{code} eurvane_startup",
-        f"xptat_{code} vdd 0 pg_{code} pcas_{code} a_{code} b_{code} s3_{code} sense_{code} a_{code} a_{code} eurvane_ptat",
+        f"xptat_{code} vdd 0 pg_{code} pcas_{code} a_{code} b_{code} s3_{code} sense_{code} a_{code} a_{code} "
+        f"da_{code} db_{code} eurvane_ptat",
+        f"xmirror_{code} vdd gate_off gate_off pg_{code} da_{code} db_{code} held held held held held held "
+        f"rs_{code} held held eurvane_mirror",
         f"xamp_{code} vdd 0 a_{code} b_{code} pg_{code} pg_{code} pcas_{code} 0 vdd 0 vdd sign_{code} "
         f"trim_p_{code} trim_n_{code} eurvane_ptat_amp",
-        f"xtrim_{code} vdd 0 {bits} vdd 0 vdd iref_{code} trim_p_{code} trim_n_{code} pg_{code} pcas_{code} eurvane_trim",
+        f"xtrim_{code} vdd 0 {bits} vdd 0 vdd iref_{code} trim_p_{code} trim_n_{code} pg_{code} pcas_{code} rs_{code} eurvane_trim",
         f"xres_{code} 0 s3_{code} r3_{code} r2_{code} vref_{code} eurvane_res",
         f"Firef_{code} 0 iref_{code} Vr4sense 1",
     ])
@@ -412,7 +443,8 @@ def main(argv=None):
             r4_string=resistor_string("r4", R4_UNITS), step_cores=step_core(16) + "\n" + step_core(48))), workdir)
         blocks = read_table(Path(workdir) / "blocks.txt", BLOCK_COLUMNS)
         run_ngspice(("bias.sp", BIAS_DECK.format(
-            header=header, netlist=netlist, vdd=vdd, tnom=TNOM, ifit=I_FIT, bias_step=BIAS_STEP)), workdir)
+            header=header, netlist=netlist, vdd=vdd, tnom=TNOM, ifit=I_FIT, bias_step=BIAS_STEP,
+            units=stand_in_units())), workdir)
         bias = read_table(Path(workdir) / "bias.txt", BIAS_COLUMNS, every_row_a_temperature=False)
         parameters = fit_parameters(blocks, bias)
         code = best_code(parameters, corner_temp)

@@ -17,15 +17,18 @@ xcal VDD VSS CLK PGOOD sign cal calb latch zero zerob t5 t4 t3 t2 t1 t0 CAL_DONE
 * PTAT GENERATOR
 xstart VDD VSS pg_ptat sense kick eurvane_startup
 * The junction cells' two sides (JD, JS) both go to A, where they balance the leakage of B and s3
-xptat VDD VSS pg_ptat pcas a b s3 sense a a eurvane_ptat
+xptat VDD VSS pg_ptat pcas a b s3 sense a a da db eurvane_ptat
 xamp VDD VSS a b drive pg_ptat pcas cal calb zero zerob sign trim_p trim_n eurvane_ptat_amp
-xtrim VDD VSS t5 t4 t3 t2 t1 t0 cal latch kick iref trim_p trim_n pg_ptat pcas eurvane_trim
+xtrim VDD VSS t5 t4 t3 t2 t1 t0 cal latch kick iref trim_p trim_n pg_ptat pcas rs eurvane_trim
 xres VSS s3 xs r2top VREF eurvane_res
 
 * CTAT AND NONLINEAR GENERATORS
-xctat VDD VSS pg_ptat pcas ctat_out pg_ctat r2top eurvane_ctat
-xnl VDD VSS pg_ptat pcas g8 xs pg_nl eurvane_nl
+xctat VDD VSS pg_ptat pcas ctat_out r2top q1s drives eurvane_ctat
+xnl VDD VSS pcas g8 xs pg_nl m8s nls eurvane_nl
 
-* SUMMING MIRROR
-xsum VDD VSS pg_ptat pg_ctat pg_nl pcas VREF iref eurvane_sum
+* WEIGHT MIRROR ARRAY
+xmirror VDD pg_ctat pg_nl pg_ptat da db drives m8s nls q1s repnl reptop rs sumnl sumtop eurvane_mirror
+
+* SUMMING CASCODES
+xsum VDD VSS pcas VREF iref sumtop sumnl reptop repnl eurvane_sum
 .ends eurvane_core

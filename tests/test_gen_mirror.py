@@ -89,7 +89,8 @@ def test_ports_do_not_follow_the_list_order():
 
 
 @pytest.mark.parametrize("text", ["ptat.MPB:pg_ptat:db", "MPB:pg_ptat:db:1", "ptat.MPB:pg_ptat:db:0",
-                                  "ptat.MPB:pg_ptat:db:two"])
+                                  "ptat.MPB:pg_ptat:db:two", "ptat.MPB:pg_ptat:db:1:0", "ptat.MPB:pg_ptat:db:1:wide",
+                                  "ptat.MPB:pg_ptat:db:1:6:2"])
 def test_a_garbled_device_fails(text):
     with pytest.raises(SystemExit):
         gen_mirror.Device(text)
@@ -117,3 +118,15 @@ def test_the_sheet_plan_and_counts_agree(tmp_path):
     assert ".csparam units_pg_ptat_db = 2" in counts
     assert ".csparam units_pg_ctat_drives = 2" in counts
     assert plan.count("ptat_MPB") == 1 + 2
+
+
+def test_a_device_of_its_own_width_is_drawn_so_and_no_other(tmp_path):
+    texts = list(TODAY)
+    texts[3] = "sum.M1:pg_ctat:sumtop:1:6"
+    gen_mirror.main([str(tmp_path / "m.sch"), str(tmp_path / "m.tcl"), str(tmp_path / "m.inc"), "--devices", *texts])
+    sheet = (tmp_path / "m.sch").read_text()
+    plan = (tmp_path / "m.tcl").read_text()
+    assert "name=Msum_M1_1\nW=6\nL=20\n" in sheet
+    assert sheet.count("W=6\n") == 1 and sheet.count("W=8\n") == 13 + 22
+    assert "  sum_M1 {pg_ctat sumtop 6}" in plan and "  sum_M3 {pg_ptat sumtop 8}" in plan
+    assert "set unit_w 8" in plan

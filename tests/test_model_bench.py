@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -137,3 +138,24 @@ def test_the_bench_stops_without_its_environment(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
     assert model_bench.main([]) != 0
+
+
+def test_every_mirror_array_in_the_block_decks_has_all_its_ports():
+    plan = (Path(__file__).resolve().parents[1] / "layout" / "eurvane_mirror_plan.tcl").read_text()
+    ports = re.search(r"set ports \{([^}]*)\}", plan).group(1).split()
+    deck = model_bench.BLOCKS_DECK.format(header="h", netlist="n", vdd=1.8, first=-40, last=125, step=15,
+                                          r4_string="", step_cores=model_bench.step_core(16))
+    arrays = [line.split() for line in deck.splitlines() if line.endswith(" eurvane_mirror")]
+    assert len(arrays) == 3
+    assert all(len(fields) == 1 + len(ports) + 1 for fields in arrays)
+    main = next(fields for fields in arrays if fields[0] == "xmirror")
+    assert dict(zip(ports, main[1:-1]))["sumtop"] == "sumtop"
+    assert dict(zip(ports, main[1:-1]))["pg_ctat"] == "pg_ctat"
+
+
+def test_the_bias_deck_stands_in_every_moved_unit_once():
+    lines = model_bench.stand_in_units().splitlines()
+    assert len(lines) == 10
+    for side in ("low", "high"):
+        drains = [line.split()[1] for line in lines if line.split()[0].endswith("_" + side)]
+        assert sorted(drains) == sorted([f"q1s_{side}", f"drives_{side}", f"drives_{side}", f"m8s_{side}", f"nls_{side}"])

@@ -18,21 +18,10 @@ C {devices/iopin.sym} -300 -200 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -300 -950 0 0 {name=p3 lab=pg_ptat}
 C {devices/iopin.sym} -300 -862 0 0 {name=p4 lab=pcas}
 C {devices/iopin.sym} 2140 -620 0 1 {name=p5 lab=ctat_out}
-C {devices/iopin.sym} 2620 -950 0 1 {name=p6 lab=pg_ctat}
 C {devices/iopin.sym} -300 -150 0 0 {name=p7 lab=r2top}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -900 0 0 {name=M1
-L=20
-W=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-T {PTAT unit, 1 uA} 40 -1040 0 0 0.25 0.25 {}
+C {devices/iopin.sym} 20 -870 1 0 {name=p8 lab=q1s}
+C {devices/iopin.sym} 2220 -870 1 0 {name=p9 lab=drives}
+T {q1s: PTAT unit in eurvane_mirror, 1 uA} 40 -1040 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -800 0 0 {name=M2
 L=1
 W=8
@@ -292,30 +281,6 @@ T {C2 10 pF, dominant pole, referred to VDD like the gate} 2100 -590 0 0 0.25 0.
 C {devices/lab_wire.sym} 1100 -960 0 0 {name=l14 sig_type=std_logic lab=pfold}
 C {devices/lab_pin.sym} 1460 -560 0 0 {name=l15 sig_type=std_logic lab=ncas}
 C {devices/lab_pin.sym} 1860 -560 0 0 {name=l16 sig_type=std_logic lab=ncas}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -900 0 0 {name=M18
-L=20
-W=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2460 -900 0 0 {name=M22
-L=20
-W=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -800 0 0 {name=M19
 L=1
 W=8
@@ -340,7 +305,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {unit sources, match the sum copies, two units} 2160 -700 0 0 0.25 0.25 {}
+T {drives: two R2 driver units in eurvane_mirror, beside the sum copies} 2160 -700 0 0 0.25 0.25 {}
 T {so each K1 copy carries half the R2 current} 2160 -680 0 0 0.25 0.25 {}
 C {devices/lab_wire.sym} 2320 -850 0 0 {name=l17 sig_type=std_logic lab=drives}
 C {devices/lab_pin.sym} 2160 -800 0 0 {name=l18 sig_type=std_logic lab=pcas}
@@ -411,7 +376,6 @@ C {devices/capa.sym} 3820 -400 0 0 {name=Cw5
 m=1
 value=5f}
 C {devices/lab_pin.sym} 3800 -450 0 0 {name=l29 sig_type=std_logic lab=kick}
-C {devices/lab_pin.sym} 80 -900 0 1 {name=l99 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 80 -800 0 1 {name=l100 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 480 -900 0 1 {name=l101 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 480 -800 0 1 {name=l102 sig_type=std_logic lab=VDD}
@@ -430,9 +394,7 @@ C {devices/lab_pin.sym} 1580 -560 0 1 {name=l114 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1980 -560 0 1 {name=l115 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1580 -420 0 1 {name=l116 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1980 -420 0 1 {name=l117 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2280 -900 0 1 {name=l118 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2280 -800 0 1 {name=l119 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2540 -900 0 1 {name=l120 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2540 -800 0 1 {name=l121 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2880 -900 0 1 {name=l122 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2880 -460 0 1 {name=l123 sig_type=std_logic lab=VSS}
@@ -511,7 +473,6 @@ N 1480 -560 1460 -560 {lab=ncas}
 N 1880 -560 1860 -560 {lab=ncas}
 N 2220 -870 2220 -850 {lab=drives}
 N 2220 -850 2220 -830 {lab=drives}
-N 2480 -870 2480 -850 {lab=drives}
 N 2480 -850 2480 -830 {lab=drives}
 N 2220 -850 2320 -850 {lab=drives}
 N 2320 -850 2480 -850 {lab=drives}
@@ -521,10 +482,6 @@ N 2480 -770 2480 -740 {lab=r2top}
 N 2440 -800 2420 -800 {lab=pcas}
 N 2220 -740 2480 -740 {lab=r2top}
 N 2480 -740 2560 -740 {lab=r2top}
-N 2180 -950 2440 -950 {lab=pg_ctat}
-N 2440 -950 2620 -950 {lab=pg_ctat}
-N 2180 -900 2180 -950 {lab=pg_ctat}
-N 2440 -900 2440 -950 {lab=pg_ctat}
 N 2780 -900 2760 -900 {lab=pg_ptat}
 N 2820 -870 2820 -600 {lab=kick}
 N 2820 -600 2820 -490 {lab=kick}
@@ -548,8 +505,6 @@ N 3700 -370 3700 -200 {lab=VSS}
 N 3820 -430 3820 -450 {lab=kick}
 N 3820 -450 3800 -450 {lab=kick}
 N 3820 -370 3820 -200 {lab=VSS}
-N 20 -930 20 -1000 {lab=VDD}
-N 20 -900 80 -900 {lab=VDD}
 N 20 -800 80 -800 {lab=VDD}
 N 420 -930 420 -1000 {lab=VDD}
 N 420 -900 480 -900 {lab=VDD}
@@ -578,11 +533,7 @@ N 1520 -390 1520 -200 {lab=VSS}
 N 1520 -420 1580 -420 {lab=VSS}
 N 1920 -390 1920 -200 {lab=VSS}
 N 1920 -420 1980 -420 {lab=VSS}
-N 2220 -930 2220 -1000 {lab=VDD}
-N 2220 -900 2280 -900 {lab=VDD}
 N 2220 -800 2280 -800 {lab=VDD}
-N 2480 -930 2480 -1000 {lab=VDD}
-N 2480 -900 2540 -900 {lab=VDD}
 N 2480 -800 2540 -800 {lab=VDD}
 N 2820 -930 2820 -1000 {lab=VDD}
 N 2820 -900 2880 -900 {lab=VDD}
@@ -617,7 +568,6 @@ N 3580 -200 3700 -200 {lab=VSS}
 N 3700 -200 3820 -200 {lab=VSS}
 N -300 -950 -20 -950 {lab=pg_ptat}
 N -20 -950 380 -950 {lab=pg_ptat}
-N -20 -900 -20 -950 {lab=pg_ptat}
 N 380 -900 380 -950 {lab=pg_ptat}
 N -300 -862 -20 -862 {lab=pcas}
 N -20 -862 380 -862 {lab=pcas}

@@ -19,6 +19,8 @@ C {devices/iopin.sym} 3900 -110 0 1 {name=p6 lab=s3}
 C {devices/iopin.sym} 400 -300 0 0 {name=p7 lab=sense}
 C {devices/iopin.sym} 480 490 0 0 {name=p8 lab=JD}
 C {devices/iopin.sym} 480 550 0 0 {name=p9 lab=JS}
+C {devices/iopin.sym} 620 -450 1 0 {name=p10 lab=da}
+C {devices/iopin.sym} 1020 -450 1 0 {name=p11 lab=db}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -480 0 0 {name=MPC
 W=8
 L=20
@@ -99,20 +101,6 @@ T {unit copy into} 420 -440 0 0 0.25 0.25 {}
 T {the start-up sense diode} 420 -420 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 470 -570 2 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 T {dominant pole, PM over 50 deg} 500 -650 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -480 0 0 {name=MPA
-W=8
-L=20
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -380 0 0 {name=MCA
 W=8
 L=1
@@ -128,20 +116,6 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 T {unit cascode} 775 -390 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -480 0 0 {name=MPB
-W=8
-L=20
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -380 0 0 {name=MCB
 W=8
 L=1
@@ -157,7 +131,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 T {unit cascode} 1175 -390 0 0 0.25 0.25 {}
-T {PTAT units 8/20, 160 um2 for matching (MPA, MPB, MPC, MPS)} 1180 -530 0 0 0.25 0.25 {}
+T {PTAT units 8/20, 160 um2 for matching (MPC, MPS here, MPA and MPB in eurvane_mirror on da and db)} 1180 -530 0 0 0.25 0.25 {}
 C {devices/lab_wire.sym} 620 -430 1 0 {name=l2 sig_type=std_logic lab=da}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -180 0 0 {name=M4_1
 W=30
@@ -433,9 +407,7 @@ C {devices/lab_pin.sym} 3780 -180 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 80 -480 0 1 {name=l19 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 280 -480 0 1 {name=l20 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 460 -480 0 1 {name=l21 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 680 -480 0 1 {name=l22 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 680 -380 0 1 {name=l23 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1080 -480 0 1 {name=l24 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1080 -380 0 1 {name=l25 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 80 -180 0 1 {name=l26 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 280 -180 0 1 {name=l27 sig_type=std_logic lab=VSS}
@@ -808,11 +780,9 @@ N -400 -540 -20 -540 {lab=pg_ptat}
 N -20 -540 360 -540 {lab=pg_ptat}
 N 360 -540 470 -540 {lab=pg_ptat}
 N 470 -540 580 -540 {lab=pg_ptat}
-N 580 -540 980 -540 {lab=pg_ptat}
 N -20 -480 -20 -540 {lab=pg_ptat}
 N 360 -480 360 -540 {lab=pg_ptat}
 N 580 -480 580 -540 {lab=pg_ptat}
-N 980 -480 980 -540 {lab=pg_ptat}
 N -400 -425 140 -425 {lab=pcas}
 N 140 -425 220 -425 {lab=pcas}
 N 220 -425 580 -425 {lab=pcas}
@@ -822,20 +792,14 @@ N 980 -380 980 -425 {lab=pcas}
 N 20 -510 20 -600 {lab=VDD}
 N 220 -510 220 -600 {lab=VDD}
 N 400 -510 400 -600 {lab=VDD}
-N 620 -510 620 -600 {lab=VDD}
-N 1020 -510 1020 -600 {lab=VDD}
 N -400 -600 20 -600 {lab=VDD}
 N 20 -600 220 -600 {lab=VDD}
 N 220 -600 400 -600 {lab=VDD}
 N 400 -600 470 -600 {lab=VDD}
-N 470 -600 620 -600 {lab=VDD}
-N 620 -600 1020 -600 {lab=VDD}
 N 20 -480 80 -480 {lab=VDD}
 N 220 -480 280 -480 {lab=VDD}
 N 400 -480 460 -480 {lab=VDD}
-N 620 -480 680 -480 {lab=VDD}
 N 620 -380 680 -380 {lab=VDD}
-N 1020 -480 1080 -480 {lab=VDD}
 N 1020 -380 1080 -380 {lab=VDD}
 N 20 -150 20 60 {lab=VSS}
 N 20 -180 80 -180 {lab=VSS}

@@ -368,12 +368,13 @@ minutes, because its block deck took twice as long (see Model).
   the CTAT loop's phase margin by 2.4 to 3.0 degrees at every corner, to 64.4 degrees at
   tt and ss_cold, and the CTAT start-up at tt takes 2.78 us instead of 2.48 us (stability
   and loop_start testbenches, `signoff sim signoff/eurvane.toml BENCH`).
-- Every pfet unit that sets a weight is drawn in one leaf, eurvane_mirror, which the top
-  level does not use yet. The units are still in the sheets of eurvane_ptat, eurvane_ctat,
-  eurvane_nl, eurvane_sum and eurvane_trim, which are being resized. `xschem/gen_mirror.py`
-  types out the leaf's sheet, the placement that `layout/eurvane_mirror.tcl` draws and the
-  unit counts that the mirror testbench reads. Its inputs are in the Makefile: the unit
-  size, the rows, the width of the dummy ring, and each device's gate, drain and unit count.
+- Every pfet unit that sets a weight is drawn in one leaf, eurvane_mirror.
+  `xschem/gen_mirror.py` types out the leaf's sheet, the placement that
+  `layout/eurvane_mirror.tcl` draws and the unit counts that the mirror testbench reads.
+  Its inputs are in the Makefile: the unit size, the rows, the width of the dummy ring,
+  and each device's gate, drain and unit count. A device may also carry its own width,
+  which the sheet and the layout both follow. No device uses it today, and the sizes
+  being reworked belong in the unit size and the counts.
 - Units of a device go in pairs of places mirrored about the array's centre, so the
   centroid of a device with an even count lies on the centre. Odd units take the places
   nearest the centre, column by column and in the order of the list, and the array then
@@ -396,6 +397,80 @@ minutes, because its block deck took twice as long (see Model).
   into sumtop and reptop at ff_hot. The idle gates now sit 0.3 V above VDD.
 - The planted fault puts the gate of sum M3 on pg_ctat
   (`tests/faults/eurvane_mirror_wrong_gate.patch`), and LVS catches it.
+
+### The array in the top level
+
+The top level places eurvane_mirror between the generators and the summing cascodes. The
+units left the other leaves, and each drain that they fed became a port of its leaf:
+
+| Leaf | Units moved | New ports | Ports dropped |
+|---|---|---|---|
+| eurvane_ptat | MPA, MPB | da, db | |
+| eurvane_ctat | M1, M18, M22 | q1s, drives | pg_ctat |
+| eurvane_nl | M1, M10 | m8s, nls | pg_ptat |
+| eurvane_sum | M1, M2, M3, M7, M8, M9 | sumtop, sumnl, reptop, repnl | pg_ptat, pg_ctat, pg_nl |
+| eurvane_trim | MPR | rs | |
+
+- The cascodes and every other device stay where they were. A port was dropped where no
+  device of the leaf used it any more, so eurvane_sum now holds only the cascodes and
+  its wire loads.
+- The drawn eurvane_ptat and eurvane_nl lost the units and their wiring, and da, db,
+  m8s and nls are met3 pins on the cascodes' source tracks. Their nwells and tap rings
+  were kept as drawn, so neither outline shrank (13849 and 5290 um2). Each leaf's own
+  configuration ends SIGNOFF PASS with its figures unchanged (dvgs 66.308 mV and VGS8
+  448.35 mV at tt), because the leaf testbenches now put plain units with the array's
+  junctions where the moved units were. eurvane_mirror ends SIGNOFF PASS too.
+- The whole-circuit configuration lists eurvane_mirror with its layout key, so the
+  array is simulated from its extraction. Extraction renumbers the array's devices, and
+  K1 and K3 share sumtop inside it. The model and weights testbenches therefore run a
+  second array with only pg_ctat on and its sumtop held at the real one, which gives K1,
+  and take K3 as the rest of sumtop. The stability and noise testbenches read the units'
+  currents through their cascodes and VREF through M4.
+- The planted K1 slip is now a width of 6 on sum.M1 in the device list
+  (`tests/faults/sum_ctat_copy_small.patch`), with the sheet and placement regenerated.
+  On a copy of the project with the patch, the model testbench at tt gives a TC of
+  203.4 ppm/C, so row model_tc fails as before.
+
+Old against new at tt, from the runs below on this branch and on an export of main
+(commit e3f5b8c) built the same way:
+
+| Figure | main | with the array | Testbench |
+|---|---|---|---|
+| VREF after the search | 0.99412 V | 0.99425 V | dc |
+| TC | 8.986 ppm/C | 8.948 ppm/C | dc |
+| VREF(125 C) - VREF(95 C) | -0.194 mV | -0.191 mV | dc |
+| Supply rejection | 52.296 dB | 52.296 dB | dc |
+| Searched code | 34 | 34 | dc |
+| Model error, model TC | 0.544 mV, 5.906 ppm/C | 0.542 mV, 5.899 ppm/C | model |
+| Trim step, ratio cold, ratio hot | 0.54273 mV, 0.9838, 1.0008 | 0.54282 mV, 0.9838, 1.0008 | trim_sweep |
+| VREF, settling, supply current (10 us ramp) | 0.99763 V, 70.90 us, 26.723 uA | 0.99776 V, 70.91 us, 26.724 uA | powerup |
+| VREF, settling, supply current (100 us ramp) | 0.99974 V, 71.53 us, 26.233 uA | 0.99989 V, 71.55 us, 26.235 uA | powerup |
+| Noise, 0.1 to 10 Hz | 30.30 uVrms | 30.30 uVrms | noise |
+| Pair sigma, 30 samples | 0.347 mV | 0.351 mV | pair |
+| Amplifier offset sigma, 30 samples | 0.744 mV | 0.628 mV | offset |
+| Amplifier offset sigma, 30 samples of seed 7 | 0.773 mV | 0.823 mV | offset |
+
+- Phase margins move by 0.1 degree or less at every corner (PTAT 61.17 degrees at
+  ss_hot, CTAT 64.46 at tt and ss_cold), and every operating point of the stability
+  testbench stays in its windows. The CTAT start-up takes 0.06 to 0.12 us longer at
+  every corner (2.87 us at tt, 4.02 us at ss_hot against 3.90), from the array's gate
+  and drain tracks. The nonlinear start-up is unchanged.
+- VREF is 0.13 mV higher everywhere. The same run with the array taken from its
+  schematic gives the same 0.99425 V, so it is not the array's wiring. On main the PTAT
+  references (MPA, MPB) came from the extracted core and had no source and drain
+  resistance, while the summing copies came from the sheets with nrd and nrs of 0.036
+  squares, which take 0.022% off a unit's current at 1 uA. All units now sit in one cell
+  and match.
+- The weights testbench, which reads K1 through the second array, gives the same VEB
+  within 6 uV from -40 to 125 C, and VGS8 and VR1 0.02% higher, the same shift.
+- The offset samples differ because moving devices changes the order of the mismatch
+  draws. Over both seeds the sigma is 0.73 mV with the array and 0.76 mV on main.
+- Runs: `signoff sim signoff/eurvane.toml BENCH --corner CORNER --out DIR` on one or two
+  workers, with `--samples 0` for dc and weights and `--samples 30` (and `--seed 7`) for
+  pair and offset. dc, powerup, model, trim_sweep, noise, weights, pair and offset ran at
+  tt, and stability and loop_start at all five corners. The leaf figures come from
+  `signoff run signoff/eurvane_ptat.toml`, `signoff/eurvane_nl.toml` and
+  `signoff/eurvane_mirror.toml`.
 
 ## Model
 
