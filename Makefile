@@ -6,7 +6,7 @@ BUILD := build
 LEAVES := eurvane_startup eurvane_ptat eurvane_ptat_amp eurvane_trim eurvane_ctat eurvane_nl eurvane_r13 eurvane_sum
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all build netlists schematics layout layout_plots flow_plot weights crossings plots cosim model reset_test calbench test pytest signoff clean
+.PHONY: all build netlists schematics layout layout_plots flow_plot weights sensitivity crossings plots cosim model reset_test calbench test pytest signoff clean
 
 all: build
 	signoff sim signoff/eurvane.toml powerup --corner tt
@@ -113,6 +113,24 @@ $(MODEL_LIBRARY): model/eurvane.va
 weights: build
 	signoff sim signoff/eurvane.toml weights --corner tt --samples 0
 	$(PYTHON) scripts/fit_weights.py build/signoff/eurvane.sim.weights/spec/weights/tt/weights.txt --r3-units 109
+
+# SENSITIVITY
+# Outside CI: the slope of VREF(T) against each mismatch contributor at tt, from whole-circuit
+# runs on the schematics, set against the 30 mismatch samples of the dc testbench (about
+# 40 minutes on two cores). SENSITIVITY_SAMPLES may name the sample folders of an earlier run.
+SENSITIVITY := $(BUILD)/sensitivity
+SENSITIVITY_SAMPLES ?=
+
+sensitivity: build
+	signoff sim signoff/eurvane.toml dc --corner tt --samples 0 --schematic -j 2 --out $(SENSITIVITY)/nominal
+	samples="$(SENSITIVITY_SAMPLES)"; \
+	if [ -z "$$samples" ]; then \
+	  signoff sim signoff/eurvane.toml dc --corner tt --samples 30 --schematic -j 2 --out $(SENSITIVITY)/samples || exit 1; \
+	  samples=$$(ls -d $(SENSITIVITY)/samples/spec/dc/tt_sample_*); \
+	fi; \
+	$(PYTHON) scripts/sensitivity.py --run $(SENSITIVITY)/nominal/spec/dc/tt -j 2 --out $(SENSITIVITY)/runs \
+	  --samples $$samples > $(SENSITIVITY)/table.md || exit 1; \
+	cat $(SENSITIVITY)/table.md
 
 CROSSINGS := sf_res_low sf_res_high fs_res_low fs_res_high ss_cold_res_low ff_hot_low_supply
 

@@ -33,7 +33,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-save vdd vref vsup#branch cal_done trim5 trim4 trim3 trim2 trim1 trim0
+save vdd vref vsup#branch cal_done trim5 trim4 trim3 trim2 trim1 trim0 xdut.xcore.cal
+* DAC REFERENCE (the trim replica's three cascodes and the PTAT unit into iref)
+save @m.xdut.xcore.xsum.xm10.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xsum.xm12.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xdut.xcore.xsum.xm11.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xtrim.xmcr.msky130_fd_pr__pfet_01v8_lvt[id]
 * LATCH NODES (DAC code after the select in eurvane_trim)
 save xdut.xcore.xtrim.s5 xdut.xcore.xtrim.s4 xdut.xcore.xtrim.s3
 save xdut.xcore.xtrim.s2 xdut.xcore.xtrim.s1 xdut.xcore.xtrim.s0
@@ -41,13 +44,16 @@ save xdut.xcore.xtrim.s2 xdut.xcore.xtrim.s1 xdut.xcore.xtrim.s0
 tran 20n $&tstop 0 200n
 
 let idd = -vsup#branch
+let cal = v(xdut.xcore.cal)
+let iref = abs(@m.xdut.xcore.xsum.xm10.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xsum.xm12.msky130_fd_pr__pfet_01v8_lvt[id]
++ + @m.xdut.xcore.xsum.xm11.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xcore.xtrim.xmcr.msky130_fd_pr__pfet_01v8_lvt[id])
 let latch5 = v(xdut.xcore.xtrim.s5)
 let latch4 = v(xdut.xcore.xtrim.s4)
 let latch3 = v(xdut.xcore.xtrim.s3)
 let latch2 = v(xdut.xcore.xtrim.s2)
 let latch1 = v(xdut.xcore.xtrim.s1)
 let latch0 = v(xdut.xcore.xtrim.s0)
-wrdata powerup.txt vdd vref idd cal_done trim5 trim4 trim3 trim2 trim1 trim0
+wrdata powerup.txt vdd vref idd cal_done cal iref trim5 trim4 trim3 trim2 trim1 trim0
 + latch5 latch4 latch3 latch2 latch1 latch0
 .endc
 .end

@@ -49,6 +49,24 @@ def box_tc_ppm(curve, span=SPAN_C):
     return (max(inside) - min(inside)) / (reference * (span[1] - span[0])) * 1e6
 
 
+def slope_ppm(curve, span=SPAN_C):
+    """Least-squares slope of the curve over the span, in ppm/C of the value at the reference temperature."""
+    temps = [t for t, _ in curve]
+    if min(temps) > span[0] or max(temps) < span[1]:
+        raise MeasureError(f"the sweep covers {min(temps):g} to {max(temps):g} C, not {span[0]:g} to {span[1]:g} C")
+    inside = [(t, v) for t, v in curve if span[0] <= t <= span[1]]
+    if len({t for t, _ in inside}) < 3:
+        raise MeasureError("a slope needs at least three temperatures")
+    reference = min(curve, key=lambda point: abs(point[0] - 27.0))[1]
+    if reference <= 0:
+        raise MeasureError(f"reference value {reference:g} is not positive")
+    mean_t = sum(t for t, _ in inside) / len(inside)
+    mean_v = sum(v for _, v in inside) / len(inside)
+    spread = sum((t - mean_t) ** 2 for t, _ in inside)
+    slope = sum((t - mean_t) * (v - mean_v) for t, v in inside) / spread
+    return slope / reference * 1e6
+
+
 def supply_rejection_db(curve, span=SUPPLY_V):
     """DC rejection from the widest VREF change over the supply range."""
     supplies = [s for s, _ in curve]
@@ -95,6 +113,7 @@ def figures(points):
         "residual_mv": abs(single(points, "residual")) * 1e3,
         "code": single(points, "code"),
         "tc_ppm": box_tc_ppm(curve(points, "temp")),
+        "slope_ppm": slope_ppm(curve(points, "temp")),
         "trim_drift_mv": drift_mv(curve(points, "error")),
         "psrr_db": supply_rejection_db(curve(points, "supply")),
     }

@@ -11,8 +11,10 @@ CURRENT_WINDOW = 10e-6
 SETTLE_TOLERANCE = 2e-3
 DRIFT_LIMIT = 5e-4
 BITS = 6
+HELD_WINDOW = (3e-6, 1e-6)  # before the release, the DAC reference on the held core
+TRIAL_WINDOW = 1e-6  # before the first trial bit
 COLUMNS = (
-    ["time", "vdd", "vref", "idd", "cal_done"]
+    ["time", "vdd", "vref", "idd", "cal_done", "cal", "iref"]
     + [f"trim{bit}" for bit in range(BITS)]
     + [f"latch{bit}" for bit in range(BITS)]
 )
@@ -78,6 +80,43 @@ def last_exit_time(time, value, final, tolerance):
     return float(time[index] + fraction * (time[index + 1] - time[index]))
 
 
+def crossing_time(time, value, level, start, rising):
+    """First time after start at which value crosses level in the given direction."""
+    after = time >= start
+    side = value >= level if rising else value < level
+    found = np.nonzero(after & side)[0]
+    if len(found) == 0:
+        return None
+    index = found[0]
+    if index == 0 or not after[index - 1]:
+        return float(time[index])
+    fraction = (level - value[index - 1]) / (value[index] - value[index - 1])
+    return float(time[index - 1] + fraction * (time[index] - time[index - 1]))
+
+
+def search_start_error(data, start_good, threshold):
+    """DAC reference current when the first trial bit is set, against its held value before the release, in %.
+
+    The reference is averaged over the last microsecond before the trial bit, because the hold
+    switch kicks it for a few hundred nanoseconds where CAL rises."""
+    time = data["time"]
+    begin = crossing_time(time, data["cal"], threshold, start_good, rising=True)
+    if begin is None:
+        raise MeasureError("CAL never rises after VDD crosses 1.62 V")
+    trial = crossing_time(time, data[f"trim{BITS - 1}"], threshold, begin, rising=True)
+    release = crossing_time(time, data["cal"], threshold, begin, rising=False)
+    if trial is None or release is None or trial > release:
+        raise MeasureError("no trial of the first bit while CAL is high")
+    held_start, held_stop = release - HELD_WINDOW[0], release - HELD_WINDOW[1]
+    if trial - TRIAL_WINDOW < begin or held_start <= trial:
+        raise MeasureError("the hold step or the search is too short for the reference windows")
+    held = window_mean(time, data["iref"], held_start, held_stop)
+    if held <= 0:
+        raise MeasureError(f"the DAC reference current is {held:g} A while the core is held")
+    at_start = window_mean(time, data["iref"], trial - TRIAL_WINDOW, trial)
+    return abs(at_start - held) / held * 100
+
+
 def code(data, prefix, threshold, start, stop):
     return sum(
         (window_mean(data["time"], data[f"{prefix}{bit}"], start, stop) > threshold) << bit
@@ -115,7 +154,10 @@ def measure(data):
     searched = code(data, "trim", threshold, end - CURRENT_WINDOW, end)
     latched = code(data, "latch", threshold, end - CURRENT_WINDOW, end)
 
+    iref_error = search_start_error(data, start_good, threshold)
+
     return {
+        "iref_start_error_pct": iref_error,
         "vref_v": vref,
         "settle_us": settle * 1e6,
         "idd_ua": idd * 1e6,
@@ -135,6 +177,7 @@ def main():
     print(f"settle_us = {figures['settle_us']:.3f}")
     print(f"idd_ua = {figures['idd_ua']:.3f}")
     print(f"latch_error_lsb = {figures['latch_error_lsb']}")
+    print(f"iref_start_error_pct = {figures['iref_start_error_pct']:.4f}")
     print(f"searched code {figures['trim_code']:06b}")
     return 0
 

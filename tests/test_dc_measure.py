@@ -52,6 +52,33 @@ def test_box_tc_needs_the_whole_range():
         dc_measure.box_tc_ppm([(t, 1.0) for t in TEMPS if t > -30])
 
 
+def test_slope_of_a_line_keeps_its_sign():
+    # 10 uV/C on 1 V is 10 ppm/C
+    rising = [(t, 1.0 + 10e-6 * (t - 27)) for t in TEMPS]
+    falling = [(t, 1.0 - 10e-6 * (t - 27)) for t in TEMPS]
+    assert dc_measure.slope_ppm(rising) == pytest.approx(10.0, rel=1e-6)
+    assert dc_measure.slope_ppm(falling) == pytest.approx(-10.0, rel=1e-6)
+
+
+def test_slope_of_a_symmetric_bow_is_zero():
+    # a parabola centred in the span has no linear part, though its box TC does not vanish
+    centred = [(t, 1.0 - 1e-3 * ((t - 42.5) / 82.5) ** 2) for t in TEMPS + [42.5 - (t - 42.5) for t in TEMPS]]
+    assert dc_measure.slope_ppm(centred) == pytest.approx(0.0, abs=1e-6)
+    assert dc_measure.box_tc_ppm(centred) > 5
+
+
+def test_slope_is_referred_to_the_27_c_value():
+    half = [(t, 0.5 + 5e-6 * (t - 27)) for t in TEMPS]
+    assert dc_measure.slope_ppm(half) == pytest.approx(10.0, rel=1e-6)
+
+
+def test_slope_needs_the_whole_range():
+    with pytest.raises(dc_measure.MeasureError):
+        dc_measure.slope_ppm([(t, 1.0) for t in TEMPS if t < 120])
+    with pytest.raises(dc_measure.MeasureError):
+        dc_measure.slope_ppm([(-40, 1.0), (125, 1.0)])
+
+
 def test_supply_rejection_known_and_in_both_orders():
     # 3.6 mV over 0.36 V is 40 dB, whichever way VREF moves
     up = [(1.62, 1.0), (1.8, 1.0018), (1.98, 1.0036)]
@@ -80,6 +107,7 @@ def test_script_prints_figures(tmp_path):
     assert float(values["vref27_raw_v"]) == pytest.approx(0.98)
     assert float(values["vref27_v"]) == pytest.approx(1.001)
     assert math.isclose(float(values["tc_ppm"]), 12.12, abs_tol=0.05)
+    assert float(values["slope_ppm"]) > 0
     assert float(values["trim_drift_mv"]) == pytest.approx(0.33)
 
 

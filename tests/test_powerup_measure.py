@@ -19,6 +19,9 @@ RAMP = 10e-6
 RAMP_END = 1.8
 CROSSING = RAMP * 1.62 / RAMP_END  # 9 us
 END = CROSSING + 300e-6
+CAL_RISE = CROSSING + 34e-6
+CAL_FALL = CAL_RISE + 68e-6
+TRIAL = CAL_RISE + 2e-6
 
 
 # WAVEFORM BUILDERS
@@ -32,10 +35,15 @@ def waveforms(vdd_final=RAMP_END, ramp=RAMP, end=END, searched=0b100110, latched
         "vref": np.full_like(time, 1.0),
         "idd": np.full_like(time, 25e-6),
         "cal_done": high,
+        "cal": np.where((time > CAL_RISE) & (time < CAL_FALL), vdd_final, 0.0),
+        "iref": np.full_like(time, 1e-6),
     }
     for bit in range(6):
         data[f"trim{bit}"] = high * ((searched >> bit) & 1)
         data[f"latch{bit}"] = high * ((latched >> bit) & 1)
+    # the first trial bit, five cycles long
+    trial = (time > TRIAL) & (time < TRIAL + 5e-6)
+    data["trim5"] = np.where(trial, vdd_final, data["trim5"])
     return data
 
 
@@ -204,5 +212,60 @@ def test_truncated_row_fails(tmp_path):
 
 def test_short_run_fails(tmp_path):
     write(tmp_path, waveforms(end=20e-6))
+    code, _ = run(tmp_path)
+    assert code != 0
+
+
+# DAC REFERENCE AT THE START OF THE SEARCH
+@pytest.mark.parametrize("sign", [1, -1])
+def test_reference_error_at_search_start(tmp_path, sign):
+    # 5% away 20 us before the first trial, decaying with 10 us, averaged over the microsecond before it
+    data = waveforms()
+    time = data["time"]
+    begin = TRIAL - 20e-6
+    data["iref"] = np.where(time < begin, 0.0, 1e-6 * (1 + sign * 0.05 * np.exp(-(time - begin) / 10e-6)))
+    write(tmp_path, data)
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["iref_start_error_pct"] == pytest.approx(5 * 10 * (np.exp(-1.9) - np.exp(-2.0)), abs=0.01)
+
+
+def test_reference_error_skips_the_kick_where_cal_rises(tmp_path):
+    # a 3% dip for 0.3 us at the CAL edge is not the reference the search uses
+    data = waveforms()
+    time = data["time"]
+    data["iref"] = np.where((time > CAL_RISE) & (time < CAL_RISE + 0.3e-6), 0.97e-6, 1e-6)
+    write(tmp_path, data)
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["iref_start_error_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_reference_error_takes_the_held_value_as_final(tmp_path):
+    # a code that moves the current after the release must not count
+    data = waveforms()
+    data["iref"] = np.where(data["time"] > CAL_FALL, 1.2e-6, 1e-6)
+    write(tmp_path, data)
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["iref_start_error_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("signal", ["cal", "trim5"])
+def test_search_that_never_starts_fails(tmp_path, signal):
+    data = waveforms()
+    if signal == "cal":
+        data["cal"] = np.zeros_like(data["time"])
+    else:
+        data["trim5"] = np.where(data["time"] < CAL_FALL + 1e-6, 0.0, data["trim5"])
+    write(tmp_path, data)
+    code, figures = run(tmp_path)
+    assert code != 0
+    assert "iref_start_error_pct" not in figures
+
+
+def test_missing_reference_column_fails(tmp_path):
+    data = waveforms()
+    write(tmp_path, data, columns=[name for name in data if name != "iref"])
     code, _ = run(tmp_path)
     assert code != 0

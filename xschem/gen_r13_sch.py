@@ -31,45 +31,57 @@ class Sheet:
         if reason:
             self.text(x + 60, y - 10, reason)
 
-    def string(self, prefix, x, y, top, bottom, units, body, tag, reason):
+    def string(self, prefix, x, y, top, bottom, units, body, tag, reason, first=1):
         """Series string of whole units; a half unit is two units in parallel at the bottom."""
         whole = int(units)
         half = units - whole > 0
         nodes = [top] + [f"{tag}{k}" for k in range(1, whole + (1 if half else 0))] + ([bottom] if not half else [])
         if half:
             nodes.append(bottom)
-        count = 0
+        count = first - 1
         for k in range(whole):
             count += 1
-            self.res(f"{prefix}{count}", x + 80 * (k % 25), y + 120 * (k // 25), nodes[k], nodes[k + 1], body,
+            place = count - 1
+            self.res(f"{prefix}{count}", x + 80 * (place % 25), y + 120 * (place // 25), nodes[k], nodes[k + 1], body,
                      reason if k == 0 else "string unit, as the first")
         if half:
             for extra in range(2):
                 count += 1
-                k = whole + extra
-                self.res(f"{prefix}{count}", x + 80 * (k % 25), y + 120 * (k // 25), nodes[whole], bottom, body,
+                place = count - 1
+                self.res(f"{prefix}{count}", x + 80 * (place % 25), y + 120 * (place // 25), nodes[whole], bottom, body,
                          "half unit" if extra == 0 else "second of the parallel pair")
-        return count
+        return count - first + 1
 
     def write(self, path):
         with open(path, "w") as handle:
             handle.write("\n".join(self.lines) + "\n")
 
 
-def r13(path, r1_units, r3_units):
+def r13(path, r1_units, r3_units, r1_strings=1):
     sheet = Sheet()
     for index, name in enumerate(["VSS", "s3", "xs"]):
         sheet.port(index, name)
     sheet.text(0, -200, "DUMMIES AND R1")
     sheet.res("RD1", 0, -60, "VSS", "VSS", "VSS", "end dummy")
-    sheet.string("R1_", 100, -60, "s3", "VSS", r1_units, "VSS", "r1n", f"R1 {r1_units} units, VR1 66 mV at 1 uA")
-    sheet.text(0, 100, "R3")
-    count = sheet.string("R3_", 0, 200, "xs", "VSS", r3_units, "VSS", "r3n", "R3 fitted against R2")
-    sheet.res("RD2", 0, 200 + 120 * (count // 25 + 1), "VSS", "VSS", "VSS", "end dummy")
+    # R1 sets the PTAT weight against R4, so its matching sets a line of the slope's sigma. Parallel strings
+    # of the same unit add area without changing its head share, and with it the temperature coefficient.
+    count = 0
+    series = r1_units * r1_strings
+    for string in range(r1_strings):
+        tag = "r1n" if string == 0 else f"r1s{string + 1}n"
+        reason = (f"R1 {r1_units} units, VR1 66 mV at 1 uA" if r1_strings == 1 else
+                  f"R1 {r1_strings} strings of {series} units, worth {r1_units} units in 4x their area")
+        count += sheet.string("R1_", 100, -60, "s3", "VSS", series, "VSS", tag,
+                              reason if string == 0 else "parallel string, as the first", first=count + 1)
+    sheet.text(0, 100 + 120 * ((count - 1) // 25), "R3")
+    top = 200 + 120 * ((count - 1) // 25)
+    count = sheet.string("R3_", 0, top, "xs", "VSS", r3_units, "VSS", "r3n", "R3 fitted against R2")
+    sheet.res("RD2", 0, top + 120 * (count // 25 + 1), "VSS", "VSS", "VSS", "end dummy")
     sheet.write(path)
 
 
 if __name__ == "__main__":
     out = sys.argv[1]
     r1, r3 = (float(v) for v in sys.argv[2:4])
-    r13(f"{out}/eurvane_r13.sch", int(r1), r3)
+    strings = int(sys.argv[4]) if len(sys.argv) > 4 else 1
+    r13(f"{out}/eurvane_r13.sch", int(r1), r3, strings)

@@ -57,6 +57,115 @@ that are not in the repository are named as such.
   leaves R3 with a 9% step per unit. Two driver units on R2 and one on the nonlinear
   diode keep R2 at 84.5 units and give R3 86 units.
 
+## Weights under mismatch
+
+Across the 30 mismatch samples of the dc testbench the least-squares slope of VREF(T) over
+-40 to 125 C (`slope_ppm`) has a sigma of 14.19 ppm/C and a mean of +9.69 ppm/C on the
+schematics (`signoff sim signoff/eurvane.toml dc --corner tt --samples 30 --schematic -j 2`).
+The box TC of those samples runs from 17.0 to 45.1 ppm/C.
+
+`make sensitivity` (`scripts/sensitivity.py`) breaks this sigma into lines. It holds the
+searched code (34) and sweeps the 13 temperatures of the dc testbench once for each
+contributor, in a copy of the netlist with one perturbation:
+- 1 mV of delta-VT on one unit, as a source in series with its gate (a pfet's gate raised, an
+  nfet's lowered, so the device weakens);
+- 1% more resistance on every unit of R1, R2 or R3 (L = 20.2117 instead of 20);
+- 1% more IS on the pnp, as a PTAT source in series with its emitter;
+- 1 mV of PTAT amplifier input error (A - B), as a source in series with the B input.
+
+Each slope change times the kit's sigma for that unit is a line, and the lines add as a
+root-sum-square. The kit's sigma is taken from pairs of the same device with a draw each,
+300 pairs a size in one operating point: MOS diodes at 1 uA (pfet) or 0.5 uA (nfet), res_high_po
+units at 10 uA and pnp diodes at 1 uA. For pfet_01v8_lvt the VGS difference comes out at about
+0.8 of the kit's VT coefficient (0.684 mV for 8/20 against 0.861 mV), so the gate source is read
+as a VGS error at the unit current, which is what the pairs measure. The trimmed input error
+has no kit sigma of its own. Its line is the VREF change per mV of input error times the sigma
+of the input error's slope over the 30 samples.
+
+The search shorts both amplifier inputs to A, so it never sees the core mirror (MPA, MPB) or
+the subthreshold pair. Those three runs are repeated with the search, and each keeps code 34,
+so their lines are the raw slope change.
+
+| Group | Units | Slope change | Kit sigma | Line (ppm/C) |
+|---|---|---|---|---|
+| PTAT core mirror | MPA, MPB (8/20) | +0.11, -0.00 ppm/C per mV | 0.684 mV | 0.07 |
+| R2 drivers | M18, M22 (8/20) | -2.47 ppm/C per mV each | 0.684 mV | 2.39 |
+| nonlinear unit | M10 (8/20) | -4.38 ppm/C per mV | 0.684 mV | 2.99 |
+| summing copies | M1, M3, M2 (8/20) | +4.98, -0.77, +4.42 ppm/C per mV | 0.684 mV | 4.58 |
+| bias copies | ctat M1, nl M1 (8/20) | at most 0.01 ppm/C per mV | 0.684 mV | 0.00 |
+| trim replica | M7, M9, M8, MPR, MPL (8/20) | at most 0.01 ppm/C per mV | 0.684 mV | 0.00 |
+| summing cascodes | M4, M6 (8/1), M5 (32/4) | +1.29, +1.29, +1.15 ppm/C per mV | 3.195, 0.757 mV | 5.89 |
+| generator cascodes | MCA, MCB, M19, M23, nl M11 (8/1) | -0.22, +0.66, -1.34, -1.34, -0.94 ppm/C per mV | 3.195 mV | 7.10 |
+| CTAT amplifier | pair, fold sources, cascodes, sinks | at most 0.42 ppm/C per mV | 0.55 to 1.62 mV | 0.57 |
+| nonlinear diode | M8 (80/1) | +0.09 ppm/C per mV | 0.368 mV | 0.03 |
+| R1 against R4 | 10 units | -15.0 ppm/C per % | 0.171 % | 2.56 |
+| R2 against R4 | 65 units | +8.42 ppm/C per % | 0.067 % | 0.56 |
+| R3 against R4 | 109 units | +4.54 ppm/C per % | 0.052 % | 0.23 |
+| pnp | Q1 | -0.35 ppm/C per % of IS | 1.78 % | 0.63 |
+| subthreshold pair | M4 against M3 | +0.38 ppm/C per mV | 0.347 mV | 0.13 |
+| trimmed input error drift | A - B | -5.52 mV of VREF per mV, slope sigma 0.500 uV/C | | 2.78 |
+| predicted sigma of the slope | | | | 11.67 |
+| 30 samples | | | | 14.19 |
+
+The table is from `python3 scripts/sensitivity.py --run RUN/spec/dc/tt --samples RUN/spec/dc/tt_sample_*`
+on the 30-sample run above, which is what `make sensitivity` runs. A 30-sample sigma lies within
+0.80 to 1.34 of the true value (95%), so the prediction and the samples agree, but the samples
+leave room for a contributor of up to about 8 ppm/C that the table does not list. The bias of
+pcas (MPD, a pfet_01v8_lvt 1/3 diode, and the nfet 2/4 mirror MNB, MNS) is the next candidate
+and was not run.
+
+- The kit draws only VT for these devices. A VT error on a PTAT unit mostly moves VREF
+  (-2.2 mV per mV on the K3 copy M3) and hardly tilts it, because the copy's relative current
+  error shrinks as gm/ID falls with temperature while the PTAT current rises. On the CTAT and
+  nonlinear copies the two effects add, and 1 mV tilts the slope by 4.4 to 5.0 ppm/C. The
+  12.5 ppm/C per % of the PTAT weight holds for a ratio error, such as R1 (-15.0 ppm/C per %).
+- The cascodes are the largest group. Every unit of the mirrors sits at the edge of saturation
+  (at tt the K1 copy has VDS 0.262 V against a Vdsat of 0.254 V, and the PTAT units 0.266 V against
+  0.272 V), so the 3.2 mV sigma of an 8/1 cascode reaches its unit's current.
+
+### Headroom for the units
+
+With MPD at W=1 L=6 instead of L=3, pcas sits 0.14 V lower and the units leave the edge of
+saturation. On a scratch copy of the sheets the copies have VDS 0.377 V at tt against a Vdsat of
+0.251 V, and 0.266 V against 0.199 V at ss_cold. The amplifier's tail cascode keeps 0.168 V
+against 0.058 V at ss_cold, which is the least margin left, so pcas cannot go much lower
+without a change in the amplifier. On that copy (`signoff sim signoff/eurvane.toml dc --corner
+tt,ss_cold --samples 0 --schematic -j 2`):
+- the dc testbench gives 65.5 dB of supply rejection at tt and 63.9 dB at ss_cold, against 52.3 dB
+  at tt on the schematics and 49.2 dB at ss_cold in the CI run of commit 36ac997;
+- the sensitivity run gives 1.01 ppm/C for the summing cascodes and 0.99 ppm/C for the generator
+  cascodes, while the lines of the R2 drivers (3.47), the nonlinear unit (3.93) and the summing
+  copies (6.29) grow a little, since the units now follow their gates more closely;
+- the nominal slope moves from +6.0 to -28.0 ppm/C and the box TC at tt from 19.7 to 29.8 ppm/C,
+  because the copies no longer lose current at the knee. The weights must be refit
+  (R2, R3 and R4 units) before this change can be used.
+
+### Sizing to the lines
+
+The trimmed input error alone takes 2.78 ppm/C of a 4 ppm/C budget, which leaves 2.9 ppm/C for
+every other line. R1 at 10 units takes 2.56 ppm/C of that, so it must grow. Two parallel strings
+of 20 units keep its value and its head share, and with it its temperature coefficient, in four
+times the area (1.28 ppm/C). `xschem/gen_r13_sch.py` takes the string count as a fourth argument.
+
+With the headroom above, the CTAT and nonlinear units (M18, M22, the K1 copy M1 and the
+replica M7 on pg_ctat, M10, the K2 copy M2 and the replica M8 on pg_nl) must reach about a
+quarter of their present sigma. L cannot grow beyond 20 um in pfet_01v8_lvt (the last model bin
+ends at 20.2 um), so a unit becomes a series stack of equal devices with W grown in step, which
+keeps its Vdsat. Three devices of W=24 L=20 give a third (nine times the gate area) and four of
+W=32 L=20 a quarter (16 times). The PTAT units need no change for the slope.
+
+### Bias nodes when the search begins
+
+Larger units load pg_ctat and pg_nl, so the power-up testbench now prints how far the DAC
+reference current (iref, the trim replica's three cascodes and the PTAT unit in eurvane_trim)
+is from its held value when the first trial bit is set (`iref_start_error_pct`, row
+search_reference, at most 1%). The held value is the mean over the third to the first
+microsecond before CAL falls, when the core has been held for the whole search. The reference is
+read as the mean over the microsecond before the first trial bit, because the hold switch kicks
+it by about 3% for a few hundred nanoseconds where CAL rises. The circuit of this commit gives
+0.015% (100 us ramp) and 0.022% (10 us ramp) at tt on the drawn core (`signoff sim
+signoff/eurvane.toml powerup --corner tt -j 2`). The other corners were not run.
+
 ## Controller and cosimulation
 
 - vlnggen names its library after the first `.v` argument, so with `.sv` sources it
