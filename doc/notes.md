@@ -154,6 +154,27 @@ ends at 20.2 um), so a unit becomes a series stack of equal devices with W grown
 keeps its Vdsat. Three devices of W=24 L=20 give a third (nine times the gate area) and four of
 W=32 L=20 a quarter (16 times). The PTAT units need no change for the slope.
 
+A first trial of these sizes was run on scratch sheets that are not in this commit: MPD at 1/6,
+the CTAT and nonlinear units as stacks of three W=24 L=20 devices (M18, M22, the K1 copy M1 and
+the replica M7 on pg_ctat, M10, the K2 copy M2 and the replica M8 on pg_nl), and no refit.
+The stability testbench (`signoff sim signoff/eurvane.toml loop_start stability --corner
+tt,ss_cold,ff_hot,ss_hot,fs_hot --schematic -j 2`) kept every loop above 59 degrees and every
+operating-point window. The loop start testbench shows what the larger gates cost:
+- With C2 in place, the CTAT loop settles in 4.6 to 7.6 us at tt, ss_cold and ff_hot, against the
+  5 us of row ctat_start. The driver gates alone now carry about 40 pF, so C2 (10 pF) was taken
+  out. This gives 4.7 to 6.8 us over the five corners, still above 5 us at four of them.
+- A second kick unit beside M26 changes nothing. The kick lets go as before, and the rest of the
+  approach is the amplifier's own 0.5 uA slewing the gates. Three times the fold and tail
+  currents, with the same devices widened, brought the CTAT margin down to 20 to 38 degrees.
+  The CTAT amplifier needs more output current without more bandwidth, which is not done yet.
+- The nonlinear loop itself settles in 2.8 to 9.5 us (row nl_start holds), but 30 us after the
+  release VREF is still 1.6 to 14.5 mV low, because pg_nl, now about 35 pF, is only pulled down
+  by the R3 current through M9. pg_nl needs a kick of its own.
+- On the power-up testbench at tt with the 10 us ramp (`signoff sim signoff/eurvane.toml powerup
+  --corner tt --at tramp=10u --schematic`, without C2) the DAC reference is 0.578% from its held
+  value when the first trial bit is set, against 0.022% with the present units. Row
+  search_reference holds there, and the other corners were not run.
+
 ### Bias nodes when the search begins
 
 Larger units load pg_ctat and pg_nl, so the power-up testbench now prints how far the DAC
