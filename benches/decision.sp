@@ -20,29 +20,50 @@ Bsense tsense 0 v=temper
 Ishift xdut.xcore.trim_n 0 dc {ishift}
 
 * HELD CODE
+* Each held-code run starts from an operating point with the latches set from the
+* code and ends before the first clock edge, with the code they hold read back.
 .include trim_hold.inc
+
+* KLU factors this circuit's operating points about twice as fast as the default solver.
+.options klu
 
 .control
 set num_threads=1
 set numdgt=10
-
-* corner temperature
-tran 0.1u 1u
-let corner_temp = tsense[0]
-set corner_celsius = $&corner_temp
+* ngspice lowers trtol from 7 to 1 for the whole circuit once the controller's
+* XSPICE devices are in it, which nearly doubles the points of the search.
+* Its default is kept instead.
+set xtrtol=7
+set held_misses = 0
 
 * SHIFT THAT CENTRES CODE 37
 * Code 37 (100101) ends on a kept bit after a cleared one, and both carry only half
-* an LSB of margin once the input error at 37 is zero.
+* an LSB of margin once the input error at 37 is zero. The deck is loaded at the
+* corner's own temperature, so the first run reads it.
 set target = 37
 foreach trial 0 20n
   alterparam code = $target
   alterparam ishift = $trial
-  reset
-  set temp = $corner_celsius
-  tran 0.1u 2u
-  let error_now = v(xdut.xcore.a)[length(time) - 1] - v(xdut.xcore.b)[length(time) - 1]
+  if $trial ne 0
+    reset
+    set temp = $corner_celsius
+  end
+  save tsense vdd xdut.xcore.a xdut.xcore.b xdut.xcore.xtrim.s5 xdut.xcore.xtrim.s4 xdut.xcore.xtrim.s3 xdut.xcore.xtrim.s2 xdut.xcore.xtrim.s1 xdut.xcore.xtrim.s0
+  tran 0.1u 0.4u 0 0.1u
+  if $trial eq 0
+    let corner_temp = tsense[0]
+    set corner_celsius = $&corner_temp
+  end
+  let last = length(time) - 1
+  let error_now = v(xdut.xcore.a)[last] - v(xdut.xcore.b)[last]
   set error_$trial = $&error_now
+  let half = v(vdd)[last]/2
+  let held = 32*(v(xdut.xcore.xtrim.s5)[last] gt half) + 16*(v(xdut.xcore.xtrim.s4)[last] gt half)
+  let held = held + 8*(v(xdut.xcore.xtrim.s3)[last] gt half) + 4*(v(xdut.xcore.xtrim.s2)[last] gt half)
+  let held = held + 2*(v(xdut.xcore.xtrim.s1)[last] gt half) + (v(xdut.xcore.xtrim.s0)[last] gt half)
+  if held ne $target
+    set held_misses = "$held_misses + 1"
+  end
 end
 let slope = ($error_20n - $error_0)/20n
 let shift = -$error_0/slope
@@ -55,9 +76,18 @@ foreach step 36 37 38
   alterparam ishift = $input_shift
   reset
   set temp = $corner_celsius
-  tran 0.1u 2u
-  let error_now = v(xdut.xcore.a)[length(time) - 1] - v(xdut.xcore.b)[length(time) - 1]
+  save vdd xdut.xcore.a xdut.xcore.b xdut.xcore.xtrim.s5 xdut.xcore.xtrim.s4 xdut.xcore.xtrim.s3 xdut.xcore.xtrim.s2 xdut.xcore.xtrim.s1 xdut.xcore.xtrim.s0
+  tran 0.1u 0.4u 0 0.1u
+  let last = length(time) - 1
+  let error_now = v(xdut.xcore.a)[last] - v(xdut.xcore.b)[last]
   set centred_$step = $&error_now
+  let half = v(vdd)[last]/2
+  let held = 32*(v(xdut.xcore.xtrim.s5)[last] gt half) + 16*(v(xdut.xcore.xtrim.s4)[last] gt half)
+  let held = held + 8*(v(xdut.xcore.xtrim.s3)[last] gt half) + 4*(v(xdut.xcore.xtrim.s2)[last] gt half)
+  let held = held + 2*(v(xdut.xcore.xtrim.s1)[last] gt half) + (v(xdut.xcore.xtrim.s0)[last] gt half)
+  if held ne $step
+    set held_misses = "$held_misses + 1"
+  end
 end
 
 * SEARCH FROM MID-SCALE
@@ -66,6 +96,7 @@ alterparam pgood_at = 2u
 alterparam ishift = $input_shift
 reset
 set temp = $corner_celsius
+save vref vdd done trim5 trim4 trim3 trim2 trim1 trim0
 tran 0.1u 80u
 let last = length(time) - 1
 let half = v(vdd)[last]/2
@@ -75,10 +106,15 @@ let done_level = v(done)[last]
 let code_error_lsb = found - $target
 
 * vectors of the earlier runs stay in their own plots, so these use the variables
+* A held run whose latches lost their code would centre the wrong code, so it fails the centring row.
 let lsb = ($centred_38 - $centred_36)/2
 let center_error_lsb = $centred_37/lsb
+let misses = $held_misses
+if misses gt 0
+  let center_error_lsb = 1e6
+end
 let lsb_mv = abs(lsb)*1000
-echo "shift current $input_shift A, $shift_slope V/A, searched code $&found, CAL_DONE $&done_level V"
+echo "shift current $input_shift A, $shift_slope V/A, searched code $&found, CAL_DONE $&done_level V, held runs off their code $&misses"
 print lsb_mv center_error_lsb done_level
 print code_error_lsb
 .endc

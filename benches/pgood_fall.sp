@@ -29,6 +29,9 @@ rpgood pgood_src pgood 1k
 vclk clk_src 0 pulse 0 {vdd} 0.5u 5n 5n 495n 1u
 rclk clk_src clk 1k
 
+* KLU factors this circuit about a quarter faster than the default solver.
+.options klu
+
 * DEVICE UNDER TEST
 xdut vdd 0 vref pgood clk cal_done trim5 trim4 trim3 trim2 trim1 trim0 eurvane
 cload vref 0 2p
@@ -36,6 +39,10 @@ ishift xdut.xcore.trim_n 0 dc {offset_current}
 
 .control
 set num_threads=1
+* ngspice lowers trtol from 7 to 1 for the whole circuit once the controller's
+* XSPICE devices are in it, which nearly doubles the points of the run.
+* Its default is kept instead.
+set xtrtol=7
 
 save vdd vref pgood cal_done trim5 trim4 trim3 trim2 trim1 trim0
 * LATCH NODES (DAC code after the select in eurvane_trim)

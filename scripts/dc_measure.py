@@ -9,6 +9,7 @@ from pathlib import Path
 SPAN_C = (-40.0, 125.0)
 SUPPLY_V = (1.62, 1.98)
 DONE_LEVEL_V = 0.8  # half the lowest supply
+MID_SCALE = 32
 
 
 class MeasureError(Exception):
@@ -84,16 +85,33 @@ def single(points, kind):
     return values[0][1]
 
 
+def check_held(points, kind, swept, expected):
+    """Every held-code run must end on its own code, one code point for each swept point."""
+    codes = dict(curve(points, kind))
+    for x, _ in curve(points, swept):
+        if x not in codes:
+            raise MeasureError(f"no '{kind}' point at {x:g}")
+        if codes[x] != expected:
+            raise MeasureError(f"the latches held code {codes[x]:g} at {swept} {x:g}, not {expected:g}")
+
+
 def figures(points):
     # A controller that never ran leaves TRIM at 000000, which can still look like a code.
     done = single(points, "done_level")
     if done < DONE_LEVEL_V:
         raise MeasureError(f"CAL_DONE is {done:g} V after the search, so the controller did not finish")
+
+    # The held runs are short, so a latch that lost its code would barely move VREF yet.
+    code = single(points, "code")
+    check_held(points, "raw_code", "raw", MID_SCALE)
+    check_held(points, "temp_code", "temp", code)
+    check_held(points, "supply_code", "supply", code)
+
     return {
         "vref27_raw_v": single(points, "raw"),
         "vref27_v": single(points, "calibrated"),
         "residual_mv": abs(single(points, "residual")) * 1e3,
-        "code": single(points, "code"),
+        "code": code,
         "tc_ppm": box_tc_ppm(curve(points, "temp")),
         "trim_drift_mv": drift_mv(curve(points, "error")),
         "psrr_db": supply_rejection_db(curve(points, "supply")),

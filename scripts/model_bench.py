@@ -50,6 +50,7 @@ BLOCKS_DECK = """Eurvane model parameters: the three generators and the summing 
 .include {header}
 .include {netlist}
 .param vdd={vdd}
+.options klu
 
 Vsupply vdd 0 dc {vdd}
 
@@ -160,6 +161,7 @@ TRANSISTOR_DECK = """Eurvane VREF over temperature on the held code, transistors
 .include {netlist}
 .include {top}
 .param vdd={vdd} code={code}
+.options klu
 
 Vsupply vdd 0 dc {vdd}
 Rpgood pgood 0 1k

@@ -18,10 +18,13 @@ def parabola(t, top=1.0, bow_mv=2.0):
 
 
 def write_points(folder, temp_curve, supply_curve, raw=0.98, calibrated=1.001, residual=-0.2e-3, code=33, done=1.8,
-                 error_curve=None):
-    lines = [f"raw 27 {raw}", f"calibrated 27 {calibrated}", f"residual 27 {residual}", f"code 27 {code}", f"done_level 27 {done}"]
+                 error_curve=None, held=None):
+    lines = [f"raw 27 {raw}", f"raw_code 27 32", f"calibrated 27 {calibrated}", f"residual 27 {residual}", f"code 27 {code}",
+             f"done_level 27 {done}"]
     lines += [f"temp {t} {v:.9f}" for t, v in temp_curve]
     lines += [f"supply {s} {v:.9f}" for s, v in supply_curve]
+    lines += [f"temp_code {t} {code if held is None else held(t)}" for t, _ in temp_curve]
+    lines += [f"supply_code {s} {code}" for s, _ in supply_curve]
     if error_curve is None:
         error_curve = [(t, 1e-4 + 2e-6 * (t - 27)) for t in TEMPS]
     lines += [f"error {t} {v:.9g}" for t, v in error_curve]
@@ -123,3 +126,27 @@ def test_script_fails_when_the_controller_did_not_finish(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT)], env={"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
     assert result.returncode != 0
     assert "CAL_DONE" in result.stderr
+
+
+def test_script_fails_when_a_latch_lost_its_code(tmp_path):
+    write_points(tmp_path, [(t, parabola(t)) for t in TEMPS], [(1.62, 1.0), (1.98, 1.00036)],
+                 held=lambda t: 32 if t == 125 else 33)
+    result = subprocess.run([sys.executable, str(SCRIPT)], env={"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "125" in result.stderr
+
+
+@pytest.mark.parametrize("dropped", ["raw_code", "supply_code 1.98", "temp_code -40"])
+def test_script_fails_without_a_held_code(tmp_path, dropped):
+    path = write_points(tmp_path, [(t, parabola(t)) for t in TEMPS], [(1.62, 1.0), (1.98, 1.00036)])
+    path.write_text("\n".join(line for line in path.read_text().splitlines() if not line.startswith(dropped)) + "\n")
+    result = subprocess.run([sys.executable, str(SCRIPT)], env={"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_raw_run_must_hold_mid_scale(tmp_path):
+    path = write_points(tmp_path, [(t, parabola(t)) for t in TEMPS], [(1.62, 1.0), (1.98, 1.00036)])
+    path.write_text(path.read_text().replace("raw_code 27 32", "raw_code 27 0"))
+    with pytest.raises(dc_measure.MeasureError):
+        dc_measure.figures(dc_measure.read_points(path))

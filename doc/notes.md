@@ -74,6 +74,10 @@ that are not in the repository are named as such.
   the decks set the temperature and save device currents after every `reset`.
 - A controller that never runs leaves TRIM at 000000, which the dc testbench could read
   as a searched code. Its measurement now fails when CAL_DONE is low after the search.
+- A vector stays in the plot of the run that made it. When the dc testbench's mid-scale
+  run was moved after the search, the held runs took the searched code from a vector of
+  the search's plot, got nothing, and ran at code 32. The latch read-back of every held
+  run caught it, and the code is now kept in a variable.
 
 ## Temperature coefficient: attempts so far
 
@@ -234,32 +238,94 @@ Attempt 5 is the design (`signoff sim signoff/eurvane.toml dc --corner C --sampl
 
 ## Run times
 
-Wall times of single runs in the CI run of commit 36ac997 (`bash .ci/run` in a clean
-clone with an empty HOME, eight runs at a time on 8 cores), from the run folder's deck to
-its last file. Each run is one ngspice thread, so its wall time is about its CPU time,
-except the flow, which runs on two cores.
+CI is judged by the CPU time of the whole run, and a CI machine may have only two cores,
+so the long testbenches were made cheaper without dropping a corner, ramp, mismatch
+sample or sweep point. The changes are these:
 
-| Testbench | Corners | Wall time a run |
+- ngspice lowers trtol from its default of 7 to 1 for the whole circuit once XSPICE
+  devices are in it (the controller's d_cosim model and its bridges). The decks with the
+  controller (dc, decision, powerup, pgood_fall) restore 7 with `set xtrtol=7`. Most
+  time points fall on the 1 MHz clock's edges and on the regrowth of the step after
+  each edge, 75 points a microsecond of idle clock with trtol at 1 and 48 with 7. The
+  dc testbench's 80 us search at tt takes 5303 points instead of 9624, and ends on the
+  same code, VREF and input error to a few nV.
+- These decks and the model testbench's block and transistor decks use KLU
+  (`.options klu`). It solves this circuit's operating point, which always goes through
+  gmin stepping, about twice as fast as the default solver, and a transient step about a
+  fifth faster, with the same time points. It stays out of the noise testbench, where
+  it breaks .noise.
+- A held-code run starts from an operating point with the latch storage nodes set by
+  `.ic`. VREF and the input error did not move by 0.1 uV between that operating point
+  and the end of the 2 us transient that followed it (tt at -40, 27 and 125 C, and at
+  1.62 and 1.98 V), so the held runs of the dc and decision testbenches now stop at 0.4 us,
+  before the first clock edge. Each reads back the code that the latches hold at its
+  end. The dc measurement fails when that is not the code it set, and the decision
+  testbench fails its centring row.
+- The dc and decision testbenches start with a run at the deck's own temperature (the
+  search, or the first centring run) and read the corner temperature from it, which
+  drops the 1 us run that did only that. The dc testbench saves only the vectors that
+  it reads.
+
+A larger maximum step for the search (0.5 us instead of the 0.1 us that tstep sets)
+took only 1.5% of its points away, so it was not kept.
+
+The figures did not move, except that of one power-up run (table below). Old figures are
+from the decks of commit 49efbc7, new ones from the present decks, each by `signoff sim
+signoff/eurvane.toml BENCH --corner C --samples 0`.
+
+| Testbench, corner | Old | New |
 |---|---|---|
-| powerup, both ramps | five | 229 to 330 s |
-| pgood_fall | tt | 241 s |
-| dc | five | 129 to 145 s |
-| dc, one mismatch sample | tt, 30 samples | 147 s on average, 169 s at most |
-| model | five | 82 to 95 s |
-| decision | five | 80 to 89 s |
-| flow | none | 78 s |
-| trim_sweep | five | 42 to 49 s |
-| noise | tt | 14 s |
-| stability, loop_start | five | 7 to 11 s |
-| calbench | none | 5 s |
-| offset, pair, reset | tt, 30 samples for the first two | 5 s at most |
+| dc, tt | code 34, residual 0.1158 mV, VREF27 0.994119 V, 15.131 ppm/C, 52.296 dB | same, every VREF point equal to 1 uV, input error to 1 nV |
+| dc, ss_cold | code 34, residual 0.10467 mV, VREF27 0.99874 V, 17.270 ppm/C, 49.188 dB | same |
+| dc, ff_hot | code 34, residual 0.10428 mV, VREF27 0.99070 V, 25.810 ppm/C, 55.592 dB | same |
+| decision, tt | code error 0, centre 0.040588 LSB, LSB 0.53611 mV | same |
+| model, tt | code 34, error 0.471 mV, 13.875 ppm/C | same |
+| pgood_fall, tt | shift 0.001 mV, latch error 0, CAL_DONE 1 | same |
+| powerup, tt, 100 us | 0.99974 V, 71.124 us, 26.233 uA, code 15 | 0.99974 V, 71.123 us, 26.233 uA, code 15 |
+| powerup, tt, 10 us | 0.99764 V, 70.645 us, 26.723 uA, code 50 | 1.00042 V, 70.733 us, 26.857 uA, code 49 |
+| powerup, ss_cold, 10 and 100 us | 1.0057 and 1.0076 V, 70.493 and 71.374 us, 21.164 and 20.659 uA | 1.0057 and 1.0076 V, 70.495 and 71.374 us, 21.164 and 20.659 uA |
+| powerup, ff_hot, 10 and 100 us | 0.9976 and 0.9981 V, 70.547 and 70.872 us, 35.589 and 35.024 uA | 0.9976 and 0.9981 V, 70.543 and 70.873 us, 35.586 and 35.020 uA |
 
-The whole CI run took 25.3 minutes and 167 CPU minutes (user and system time of `bash
-.ci/run` and every process under it). signoff's spec check on the whole circuit took
-1264 s and its faults check 205 s, after the four drawn leaves had passed their own
-configurations. The 30 dc samples (about 74 CPU minutes) and the ten power-up runs (about
-47) are the largest parts. The CI run of commit b7918c6 took 29.1 minutes and 184 CPU
-minutes, because its block deck took twice as long (see Model).
+The tt run with the 10 us ramp finds code 49 instead of 50. The trim latches do not
+come out of that ramp cleared to 100000. Before the search they hold 011111 in the old
+deck, 100000 with the same deck and a 100 ns maximum step, 011111 with trtol 2, 010000
+with trtol 7, and 000100 with trtol 7 and a 100 ns step (scratch copies of the run
+folder, first 20 us). The search then starts from VREF at 1.05 or 1.09 V, and its
+bit-1 decision at code 50 is close to even: the amplifier output moves by 60 to 80 mV/us
+during that decision, down in the old deck and up in the new one. With the 100 us ramp
+at every corner, and with both ramps at ss_cold and ff_hot, the latches hold 100000
+before the search, and the runs of both decks that were compared agree. With the
+10 us ramp the new deck also leaves 011111 at ss_hot and fs_hot. Whether the kick clears
+the latches on a fast ramp is therefore not settled by this testbench, and it stays
+open. Note also that with the 300 nA shift neither code is the nearest one at tt:
+held-code operating points give an input error of -1.03, -0.52 and -0.02 mV at codes
+49, 50 and 51.
+
+CPU times (user and system time of `signoff sim signoff/eurvane.toml BENCH -j 1`, at
+the rows' own corners and samples, including the extraction of the four drawn leaves)
+were measured on the 8-core machine while other simulations shared it. A run is one
+ngspice thread, so its wall time from its folder's files is about its CPU time.
+
+| Testbench | Runs | CPU a run | CPU of the bench | Budget |
+|---|---|---|---|---|
+| dc, corners | 5 | 53 to 76 s | 5.3 min | 10 min |
+| dc, mismatch samples at tt | 30 | 74 s on average, 110 s at most | 36.9 min | 45 min |
+| powerup, both ramps | 10 | 131 to 210 s | 28.5 min | 30 min |
+| psrr_samples, at ss_cold | 30 | 18 s | 8.9 min | 10 min |
+| model | 5 | about 60 s | 5.0 min | 7 min |
+| decision | 5 | 41 to 62 s | 4.2 min | 7 min |
+| trim_sweep | 5 | about 46 s | 3.8 min | 4 min |
+| pgood_fall | 1 | 156 s | 2.6 min | 4 min |
+| flow (`-j 2`) | 1 | 93 s on two cores | 1.5 min | 3 min |
+| stability, loop_start | 5 each | about 9 s | 1.5 min | 2 min |
+| noise, offset, pair, calbench, reset | 1, 30, 30, 1, 1 | 24, 4.5, 0.35, 7.4 and 1.1 s | 3.0 min | 3 min |
+
+The benches add up to about 101 CPU minutes. The faults rerun their rows at every
+corner (model 5.0 min, loop_start 0.7 min, calbench and three `make build`s about
+1 min), about 7 minutes by these times. The four drawn leaves' own configurations
+and the whole `.ci/run` were not run here. Before these changes single runs took 157 to
+193 s (dc), 277 to 536 s (powerup), 129 s (decision at tt), 107 s (model at tt) and
+478 s (pgood_fall), by the same command on the old decks.
 
 ## One state per loop
 
