@@ -178,6 +178,32 @@ Attempt 5 is the design (`signoff sim signoff/eurvane.toml dc --corner C --sampl
   them), so the 5 mV difference gave 0.59% on K2. K2 now has its own node under a
   W=32 L=4 cascode, in the sum and in the trim replica alike. The root limit is that VDD
   minus pcas is only 0.91 V at ss -40 C.
+- Rejection moves with mismatch, so row psrr_samples holds every one of 30 samples at
+  ss_cold to 46 dB (testbench psrr_samples). Each sample is searched at -40 C by a binary
+  search on the sign of the closed-loop input error at held codes, which keeps the highest
+  code whose error is not positive, then takes that code or the one above it, whichever
+  error is smaller, as the controller's half step does. Two operating points at 1.62 and
+  1.98 V on that code follow. On samples 1 to 4 it kept the same codes as the
+  controller's transient search in the dc testbench (34, 32, 32 and 36), with the same
+  VREF at both supply ends to 1 uV and the same rejection (`signoff sim
+  signoff/eurvane.toml dc --corner ss_cold --samples 4`).
+- On the present circuit two of the 30 samples miss 46 dB (`signoff sim
+  signoff/eurvane.toml psrr_samples`): sample 16 gives 45.64 dB and sample 11 45.90 dB.
+  The 30 samples give 45.6 to 63.9 dB, a mean of 50.66 dB and a sigma of 3.97 dB, so the
+  mean less three sigma is 38.7 dB. The circuit was not changed for this row.
+
+  | Sample | dB | Code | Sample | dB | Code | Sample | dB | Code |
+  |---|---|---|---|---|---|---|---|---|
+  | 1 | 49.69 | 34 | 11 | 45.90 | 35 | 21 | 54.35 | 32 |
+  | 2 | 53.98 | 32 | 12 | 51.95 | 35 | 22 | 48.07 | 33 |
+  | 3 | 49.26 | 32 | 13 | 53.57 | 33 | 23 | 53.51 | 35 |
+  | 4 | 47.90 | 36 | 14 | 63.89 | 35 | 24 | 49.19 | 34 |
+  | 5 | 51.10 | 35 | 15 | 47.67 | 35 | 25 | 47.01 | 33 |
+  | 6 | 50.30 | 33 | 16 | 45.64 | 34 | 26 | 48.08 | 34 |
+  | 7 | 47.56 | 35 | 17 | 51.50 | 35 | 27 | 49.46 | 34 |
+  | 8 | 49.12 | 33 | 18 | 52.54 | 32 | 28 | 49.03 | 33 |
+  | 9 | 60.76 | 34 | 19 | 51.03 | 36 | 29 | 49.40 | 33 |
+  | 10 | 48.97 | 36 | 20 | 46.94 | 34 | 30 | 52.34 | 34 |
 
 ## Hot droop at fs
 
@@ -503,6 +529,8 @@ rows have less:
 - psrr: 49.2 dB at ss_cold against 46 dB, 3.2 dB over the limit (2.7 dB with the first
   circuit). The root limit is the 0.91 V between VDD and pcas at ss -40 C 1.62 V, which
   leaves the L=20 mirror units at the edge of saturation (see Supply rejection).
+  Over 30 mismatch samples at ss_cold (row psrr_samples, not in that CI run) two samples
+  miss the limit, the worst at 45.64 dB.
 - tc: 25.8 ppm/C at ff_hot against 50, 5.7 dB. The ff curve has its minimum near 0 C and
   rises by 4.2 mV to 125 C, 1.8 mV of it above 95 C, a slope and a hot upturn that the
   weights fitted at tt leave at that corner.
