@@ -22,8 +22,9 @@ RES_UNIT := --width 1 --length 20
 RES_ROWS := 5
 
 # Weight mirror units as LEAF.DEVICE:GATE:DRAIN:UNITS, with an optional :WIDTH that
-# draws one device at its own width. Odd units take the middle places in this order,
-# so each weight's reference comes just before its copy.
+# draws one device at its own width and :STACK that makes each unit that many of
+# them in series. Odd units take the middle places in this order, so each weight's
+# reference comes just before its copy.
 MIRROR_UNIT := --width 8 --length 20
 MIRROR_ROWS := 2
 MIRROR_RING := 1

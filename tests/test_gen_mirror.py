@@ -90,7 +90,7 @@ def test_ports_do_not_follow_the_list_order():
 
 @pytest.mark.parametrize("text", ["ptat.MPB:pg_ptat:db", "MPB:pg_ptat:db:1", "ptat.MPB:pg_ptat:db:0",
                                   "ptat.MPB:pg_ptat:db:two", "ptat.MPB:pg_ptat:db:1:0", "ptat.MPB:pg_ptat:db:1:wide",
-                                  "ptat.MPB:pg_ptat:db:1:6:2"])
+                                  "ptat.MPB:pg_ptat:db:1:6:2:1", "ptat.MPB:pg_ptat:db:1:6:0", "ptat.MPB:pg_ptat:db:1:6:three"])
 def test_a_garbled_device_fails(text):
     with pytest.raises(SystemExit):
         gen_mirror.Device(text)
@@ -130,3 +130,82 @@ def test_a_device_of_its_own_width_is_drawn_so_and_no_other(tmp_path):
     assert sheet.count("W=6\n") == 1 and sheet.count("W=8\n") == 13 + 22
     assert "  sum_M1 {pg_ctat sumtop 6}" in plan and "  sum_M3 {pg_ptat sumtop 8}" in plan
     assert "set unit_w 8" in plan
+
+
+STACKED = ["sum.M1:pg_ctat:sumtop:1:24:3", "sum.M2:pg_nl:sumnl:1:24:3",
+           "ctat.M18:pg_ctat:drives:1:24:3", "nl.M10:pg_nl:nls:1:24:3", "sum.M7:pg_ctat:reptop:1:24:3",
+           "ctat.M22:pg_ctat:drives:1:24:3", "sum.M8:pg_nl:repnl:1:24:3",
+           "trim.MPR:pg_ptat:rs:1", "ptat.MPB:pg_ptat:db:1", "sum.M3:pg_ptat:sumtop:1",
+           "ptat.MPA:pg_ptat:da:1", "sum.M9:pg_ptat:reptop:1", "ctat.M1:pg_ptat:q1s:1", "nl.M1:pg_ptat:m8s:1"]
+
+
+def stack_places(grid, label):
+    return [place for suffix in "abc" for place in places(grid, f"{label}_1{suffix}")]
+
+
+def test_a_stack_reads_its_width_and_depth():
+    device = gen_mirror.Device("ctat.M18:pg_ctat:drives:1:24:3")
+    assert (device.units, device.width, device.stack, device.places) == (1, 24, 3, 3)
+    device = gen_mirror.Device("ctat.M18:pg_ctat:drives:2::3")
+    assert (device.units, device.width, device.stack, device.places) == (2, None, 3, 6)
+    assert gen_mirror.Device("ctat.M18:pg_ctat:drives:1:24").stack == 1
+
+
+def test_a_stack_is_chained_from_vdd_to_its_drain():
+    members = gen_mirror.Device("nl.M10:pg_nl:nls:2:24:3").members()
+    assert members[:3] == [("nl_M10_1a", "VDD", "nl_M10_1_n1"), ("nl_M10_1b", "nl_M10_1_n1", "nl_M10_1_n2"),
+                           ("nl_M10_1c", "nl_M10_1_n2", "nls")]
+    assert members[3] == ("nl_M10_2a", "VDD", "nl_M10_2_n1") and members[5][2] == "nls"
+    assert gen_mirror.Device("nl.M10:pg_nl:nls:2").members() == [("nl_M10", "VDD", "nls")]
+
+
+def test_every_stacked_device_is_placed_once():
+    grid = gen_mirror.placement(devices(STACKED), 2, 1)
+    assert len(grid) == 4 and len(grid[0]) == 15 + 2
+    counts = Counter(label for row in grid for label in row)
+    assert counts["D"] == 4 * 17 - 28
+    for device in devices(STACKED):
+        for label, _, _ in device.members():
+            assert counts[label] == 1
+    assert "sum_M1" not in counts
+
+
+def test_a_stack_keeps_its_pair_mirrored_and_its_last_device_nearest_the_centre():
+    grid = gen_mirror.placement(devices(STACKED), 2, 1)
+    centre = (1.5, 8)
+    for label in ["sum_M1", "sum_M2", "ctat_M18", "nl_M10", "sum_M7", "ctat_M22", "sum_M8"]:
+        (a, b, c) = stack_places(grid, label)
+        assert (a[0] + b[0]) / 2 == centre[0] and (a[1] + b[1]) / 2 == centre[1]
+        assert abs(c[1] - centre[1]) < abs(a[1] - centre[1])
+    assert places(grid, "sum_M1_1c") == [(1, 8)] and places(grid, "sum_M2_1c") == [(2, 8)]
+
+
+def test_the_copies_sit_within_a_third_of_a_place_of_their_references():
+    grid = gen_mirror.placement(devices(STACKED), 2, 1)
+
+    def mean(found):
+        return (sum(p[0] for p in found) / len(found), sum(p[1] for p in found) / len(found))
+
+    drivers = mean(stack_places(grid, "ctat_M18") + stack_places(grid, "ctat_M22"))
+    assert drivers == pytest.approx((1.5, 8))
+    k1 = mean(stack_places(grid, "sum_M1"))
+    assert k1 == pytest.approx((1.5 - 1 / 6, 8))
+    k2, reference = mean(stack_places(grid, "sum_M2")), mean(stack_places(grid, "nl_M10"))
+    assert k2 == pytest.approx((1.5 + 1 / 6, 8))
+    assert reference == pytest.approx((1.5 + 1 / 6, 8 - 1 / 3))
+
+
+def test_the_sheet_and_plan_carry_the_stacks(tmp_path):
+    gen_mirror.main([str(tmp_path / "m.sch"), str(tmp_path / "m.tcl"), str(tmp_path / "m.inc"), "--devices", *STACKED])
+    sheet = (tmp_path / "m.sch").read_text()
+    plan = (tmp_path / "m.tcl").read_text()
+    counts = (tmp_path / "m.inc").read_text()
+    assert sheet.count("sky130_fd_pr/pfet_01v8_lvt.sym") == 28 + 40
+    assert sheet.count("W=24\n") == 21 + 40 and sheet.count("W=8\n") == 7
+    assert "lab=sum_M1_1_n1}" in sheet and "lab=sum_M1_1_n2}" in sheet
+    assert "  sum_M1_1a {pg_ctat sum_M1_1_n1 24}\n" in plan
+    assert "  sum_M1_1b {pg_ctat sum_M1_1_n2 24 sum_M1_1_n1}\n" in plan
+    assert "  sum_M1_1c {pg_ctat sumtop 24 sum_M1_1_n2}\n" in plan
+    assert "  sum_M3 {pg_ptat sumtop 8}\n" in plan
+    assert "_n1" not in plan.split("set ports")[1].split("\n")[0]
+    assert ".csparam units_pg_ctat_drives = 2" in counts and ".csparam units_pg_ctat_sumtop = 1" in counts

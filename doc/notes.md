@@ -679,8 +679,17 @@ and the whole `.ci/run` were not run here. Before these changes single runs took
   `layout/eurvane_mirror.tcl` draws and the unit counts that the mirror testbench reads.
   Its inputs are in the Makefile: the unit size, the rows, the width of the dummy ring,
   and each device's gate, drain and unit count. A device may also carry its own width,
-  which the sheet and the layout both follow. No device uses it today, and the sizes
-  being reworked belong in the unit size and the counts.
+  which the sheet and the layout both follow, and a stack depth, which makes each of its
+  units that many devices of that width in series (`ctat.M18:pg_ctat:drives:1:24:3`).
+  pfet_01v8_lvt has no model bin beyond L = 20.2 um, so a stack is how a unit grows
+  past 8/20 at the same Vdsat.
+- Each device of a stack takes one place. The placement runs on places, so a stack of
+  three is one place near the centre and a pair mirrored about it. The stack's devices
+  then take their places from the outside in, so that a reference and its copies have
+  the same order from VDD. The stacks' inner nets get met3 tracks and risers right of
+  the drains like any other net, without pins. The dummies take the widest width in
+  the list, every row is spaced for it, and a tap strip runs over each row as well as
+  under it, because a W=24 unit otherwise has diffusion more than 15 um from a tap.
 - Units of a device go in pairs of places mirrored about the array's centre, so the
   centroid of a device with an even count lies on the centre. Odd units take the places
   nearest the centre, column by column and in the order of the list, and the array then
