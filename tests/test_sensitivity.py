@@ -22,7 +22,22 @@ XM4_2 A A VSS VSS sky130_fd_pr__nfet_01v8 l=1.5 w=30 nf=2 mult=1 m=1
 XR1_1 r1n1 s3 VSS sky130_fd_pr__res_high_po w=1 l=20 mult=1 m=1
 XQ1 VSS VSS emitter sky130_fd_pr__pnp_05v5_W0p68L0p68 m=1
 .ends eurvane_ptat
+.subckt eurvane_mirror VDD pg_ctat pg_ptat q1s sumtop
+XMsum_M1_1 sumtop pg_ctat VDD VDD sky130_fd_pr__pfet_01v8_lvt l=20 w=8 nf=1 mult=1 m=1
+XMctat_M1_1 q1s pg_ptat VDD VDD sky130_fd_pr__pfet_01v8_lvt l=20 w=8 nf=1 mult=1 m=1
+XMsum_M1_2 sumtop pg_ctat VDD VDD sky130_fd_pr__pfet_01v8_lvt l=20 w=8 nf=1 mult=1 m=1
+XMD1 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt l=20 w=8 nf=1 mult=1 m=1
+.ends eurvane_mirror
+.subckt eurvane_res VSS s3 xs
+XR1_1 r1n1 s3 VSS sky130_fd_pr__res_high_po W=1 L=20 mult=1 m=1
+XR1_2 VSS r1n1 VSS sky130_fd_pr__res_high_po W=1 L=20 mult=1 m=1
+XR3_1 VSS xs VSS sky130_fd_pr__res_high_po W=1 L=20 mult=1 m=1
+.ends eurvane_res
 """
+
+
+def contributor(unit):
+    return next(entry for entry in sensitivity.CONTRIBUTORS if entry[1] == unit)
 
 
 def test_pfet_gate_is_raised_by_one_millivolt():
@@ -47,6 +62,31 @@ def test_missing_instance_or_cell_fails():
         sensitivity.shift_gates(CELLS, "eurvane_sum", r"XM9", 1.0)
     with pytest.raises(sensitivity.SensitivityError):
         sensitivity.shift_gates(CELLS, "eurvane_nl", r"XM10", 1.0)
+
+
+def test_mirror_units_are_found_by_leaf_and_device():
+    _, _, _, cell, pattern, _ = contributor("M1 (CTAT)")
+    lines = sensitivity.logical_lines(CELLS)
+    found = [lines[index].split()[0] for index in sensitivity.find_instances(lines, cell, pattern)]
+    assert found == ["XMsum_M1_1", "XMsum_M1_2"]
+    edited = sensitivity.shift_gates(CELLS, cell, pattern, 1.0)
+    assert "Vsens_xmsum_m1_2 sens_xmsum_m1_2_g pg_ctat dc 0.001" in edited
+    assert "XMctat_M1_1 q1s pg_ptat VDD" in edited
+    _, _, _, cell, pattern, _ = contributor("ctat M1")
+    assert len(sensitivity.find_instances(lines, cell, pattern)) == 1
+
+
+def test_resistor_strings_sit_in_the_array():
+    _, _, kind, cell, pattern, _ = contributor("R1")
+    assert kind == "resistor"
+    edited = sensitivity.scale_lengths(CELLS, cell, pattern, 20.2117)
+    assert edited.count("l=20.2117") == 2
+    assert "XR3_1 VSS xs VSS sky130_fd_pr__res_high_po W=1 L=20 " in edited
+
+
+def test_pcas_bias_is_listed():
+    units = {entry[1] for entry in sensitivity.CONTRIBUTORS if entry[0] == "pcas bias"}
+    assert units == {"MPC (copy)", "MNB (mirror)", "MNS (mirror)", "MPD (diode)"}
 
 
 def test_resistor_length_and_pnp_source():
