@@ -139,6 +139,7 @@ weights: build
 # Outside CI: the slope of VREF(T) against each mismatch contributor at tt, from whole-circuit
 # runs on the schematics, set against the 30 mismatch samples of the dc testbench (about
 # 40 minutes on two cores). SENSITIVITY_SAMPLES may name the sample folders of an earlier run.
+# A contributor's run is kept when its deck and cells have not changed since it last ran.
 SENSITIVITY := $(BUILD)/sensitivity
 SENSITIVITY_SAMPLES ?=
 
@@ -149,7 +150,7 @@ sensitivity: build
 	  signoff sim signoff/eurvane.toml dc --corner tt --samples 30 --schematic -j 2 --out $(SENSITIVITY)/samples || exit 1; \
 	  samples=$$(ls -d $(SENSITIVITY)/samples/spec/dc/tt_sample_*); \
 	fi; \
-	$(PYTHON) scripts/sensitivity.py --run $(SENSITIVITY)/nominal/spec/dc/tt -j 2 --out $(SENSITIVITY)/runs \
+	$(PYTHON) scripts/sensitivity.py --run $(SENSITIVITY)/nominal/spec/dc/tt -j 2 --out $(SENSITIVITY)/runs --reuse \
 	  --samples $$samples > $(SENSITIVITY)/table.md || exit 1; \
 	cat $(SENSITIVITY)/table.md
 

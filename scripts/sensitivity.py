@@ -284,12 +284,26 @@ echo "body 20.2 $&v(b)" >> body_points.txt
 """
 
 
+def stage(folder, files, reuse):
+    """Write a run's files; False when reuse finds the same files already run to the end."""
+    folder = Path(folder)
+    if reuse and (folder / "run.ok").is_file() and all(
+            (folder / name).is_file() and (folder / name).read_text() == text for name, text in files.items()):
+        return False
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    for name, text in files.items():
+        (folder / name).write_text(text)
+    return True
+
+
 def run_ngspice(folder, home):
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env={**os.environ, "HOME": str(home)},
                             capture_output=True, text=True)
     (Path(folder) / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise SensitivityError(f"ngspice failed in {folder} (exit {result.returncode})")
+    (Path(folder) / "run.ok").write_text("")
 
 
 # FIGURES
@@ -367,6 +381,8 @@ def main():
     parser.add_argument("--samples", nargs="*", default=[], help="dc run folders of mismatch samples")
     parser.add_argument("--out", required=True)
     parser.add_argument("-j", type=int, default=2)
+    parser.add_argument("--reuse", action="store_true",
+                        help="keep runs in --out whose deck and cells are unchanged and that ran to the end")
     args = parser.parse_args()
     try:
         return report(args)
@@ -386,8 +402,9 @@ def report(args):
     nominal_points = dc_measure.read_points(run / "dc_points.txt")
     code = int(round(dc_measure.curve(nominal_points, "code")[0][1]))
     out = Path(args.out).resolve()
-    shutil.rmtree(out, ignore_errors=True)
-    out.mkdir(parents=True)
+    if not args.reuse:
+        shutil.rmtree(out, ignore_errors=True)
+    out.mkdir(parents=True, exist_ok=True)
 
     # kit sigma of each unit size, from pairs with a draw each
     lines = logical_lines(cells)
@@ -399,12 +416,10 @@ def report(args):
                 if size not in sizes:
                     sizes.append(size)
     header = header_of(deck)
-    for name, text in (("mismatch", mismatch_deck(header, sizes)), ("body", resistor_body_deck(header))):
-        folder = out / name
-        folder.mkdir()
-        (folder / "run.sp").write_text(text)
+    staged = [name for name, text in (("mismatch", mismatch_deck(header, sizes)), ("body", resistor_body_deck(header)))
+              if stage(out / name, {"run.sp": text}, args.reuse)]
     with ThreadPoolExecutor(max_workers=max(1, args.j)) as pool:
-        list(pool.map(lambda name: run_ngspice(out / name, home), ["mismatch", "body"]))
+        list(pool.map(lambda name: run_ngspice(out / name, home), staged))
     mc = read_mc_points(out / "mismatch" / "mc_points.txt")
     sigma_vt = {}
     for group, size in enumerate(sizes):
@@ -437,13 +452,11 @@ def report(args):
     def prepare(job):
         tag, text, control, special = job
         folder = out / tag
-        folder.mkdir()
-        (folder / "cells.spice").write_text(text)
         body_deck = deck if control is None else replace_control(deck, control)
         if special == "input":
             body_deck = shift_amplifier_input(body_deck, 1.0)
-        (folder / "run.sp").write_text(body_deck)
-        run_ngspice(folder, home)
+        if stage(folder, {"cells.spice": text, "run.sp": body_deck}, args.reuse):
+            run_ngspice(folder, home)
         return tag
 
     with ThreadPoolExecutor(max_workers=max(1, args.j)) as pool:

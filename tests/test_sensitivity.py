@@ -147,3 +147,18 @@ def test_script_fails_on_a_folder_that_is_not_a_run(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "sensitivity:" in result.stderr
+
+
+def test_reuse_keeps_only_a_finished_run_of_the_same_files(tmp_path):
+    folder = tmp_path / "run"
+    files = {"run.sp": "deck\n", "cells.spice": "cells\n"}
+    assert sensitivity.stage(folder, files, reuse=True)
+    # not finished yet, so it is staged again
+    assert sensitivity.stage(folder, files, reuse=True)
+    (folder / "run.ok").write_text("")
+    assert not sensitivity.stage(folder, files, reuse=True)
+    assert sensitivity.stage(folder, files, reuse=False)
+    (folder / "run.ok").write_text("")
+    assert sensitivity.stage(folder, {**files, "cells.spice": "other\n"}, reuse=True)
+    assert not (folder / "run.ok").exists()
+    assert (folder / "cells.spice").read_text() == "other\n"
