@@ -125,27 +125,77 @@ and was not run.
 
 ### Headroom for the units
 
-With MPD at W=1 L=6 instead of L=3, pcas sits 0.14 V lower and the units leave the edge of
-saturation. On a scratch copy of the sheets the copies have VDS 0.377 V at tt against a Vdsat of
-0.251 V, and 0.266 V against 0.199 V at ss_cold. The amplifier's tail cascode keeps 0.168 V
-against 0.058 V at ss_cold, which is the least margin left, so pcas cannot go much lower
-without a change in the amplifier. On that copy (`signoff sim signoff/eurvane.toml dc --corner
-tt,ss_cold --samples 0 --schematic -j 2`):
-- the dc testbench gives 65.5 dB of supply rejection at tt and 63.9 dB at ss_cold, against 52.3 dB
-  at tt on the schematics and 49.2 dB at ss_cold in the CI run of commit 36ac997;
-- the sensitivity run gives 1.01 ppm/C for the summing cascodes and 0.99 ppm/C for the generator
-  cascodes, while the lines of the R2 drivers (3.47), the nonlinear unit (3.93) and the summing
-  copies (6.29) grow a little, since the units now follow their gates more closely;
-- the nominal slope moves from +6.0 to -28.0 ppm/C and the box TC at tt from 19.7 to 29.8 ppm/C,
-  because the copies no longer lose current at the knee. The weights must be refit
-  (R2, R3 and R4 units) before this change can be used.
+MPD is now W=1 L=6 instead of L=3, in the sheet and in the drawn core, so pcas sits about
+0.14 V lower and the units leave the edge of saturation. In the drawn row MPD keeps its source
+strip where it was and grows to the right, and the nwell, its tap ring and C1's straps move
+3 um right, inside the leaf's old outline (13849 um2). `signoff run signoff/eurvane_ptat.toml`
+ends SIGNOFF PASS (DRC clean, LVS match), with dvgs 65.79 mV at tt against 66.31 mV before and
+pcas at 848, 586 and 1109 mV at tt, ss_cold and ff_hot.
+
+On the whole circuit at tt the summing copies now have VDS 0.381 V at 27 C (sumtop 1.419 V,
+pcas 0.854 V), and 0.270 V at ss_cold at -40 C and 1.62 V. A scratch copy of the sheets gave
+Vdsat 0.251 V at tt and 0.199 V at ss_cold for the copies, and the amplifier's tail cascode keeps
+0.168 V against 0.058 V at ss_cold, which is the least margin left. pcas therefore cannot go much
+lower without a change in the amplifier.
+
+With the old weights the copies no longer lose current at the knee, and the nominal slope moved
+from +6.0 to -28.0 ppm/C on a scratch copy. The weights testbench on the drawn design, with MPD
+at 1/6 and the old units (`signoff sim signoff/eurvane.toml weights --corner tt --samples 0`),
+gives VREF 1.00536, 1.00309 and 0.99872 V at -40, 27 and 125 C. Its table, fitted with R3 held at
+109 units, asks for R2 of 68.5 units and R4 of 62 (3.23 ppm/C predicted). The resistor array
+types whole series strings only, so `scripts/fit_weights.py` now takes `--step 1`, which `make
+weights` passes. It gives R2 69 and R4 62 units (6.52 ppm/C predicted, VREF(27 C) 0.095% low).
+R1 stays at 10 units, because two parallel strings of 20 need a generator that types parallel
+strings. `signoff run signoff/eurvane_res.toml` ends SIGNOFF PASS with the R2/R4 band moved to
+1.1074 to 1.1185 (69/62 within the old relative width) and R3/R1 unchanged.
+
+Old against new on the drawn design. The main column holds the figures of The array in the top
+level at tt and of attempt 6 at the other corners (Temperature coefficient: attempts so far), and
+its supply rejection at ss_cold is from the CI run of commit 36ac997.
+
+| Figure | main | MPD 1/6, R2 69, R4 62 | Testbench |
+|---|---|---|---|
+| TC at tt | 8.948 ppm/C | 6.609 ppm/C | dc |
+| TC at ss_cold, ss_hot | 23.1 ppm/C | 7.294 ppm/C | dc |
+| TC at ff_hot | 12.2 ppm/C | 21.474 ppm/C | dc |
+| TC at fs_hot | 5.3 ppm/C | 1.629 ppm/C | dc |
+| slope at tt | -5.68 ppm/C (schematics) | +6.946 ppm/C | dc |
+| VREF after the search at tt | 0.99425 V | 0.99310 V | dc |
+| VREF(125 C) - VREF(95 C), tt, ss, ff_hot, fs_hot | -0.191, -0.688, +0.486, +0.010 mV | -0.198, -0.719, +0.577, +0.010 mV | dc |
+| Supply rejection at tt | 52.296 dB | 66.167 dB | dc |
+| Supply rejection at ss_cold, ss_hot, ff_hot, fs_hot | 49.2 dB at ss_cold | 63.59, 64.40, 56.30, 59.09 dB | dc |
+| Searched code | 34 | 34 at every corner | dc |
+| Phase margin, PTAT and CTAT, least | 61.17 (ss_hot), 64.46 (tt, ss_cold) degrees | 61.50 (ss_hot), 58.05 (ss_cold) degrees | stability |
+| Phase margin, nonlinear, least | not listed | 80.98 degrees (ff_hot) | stability |
+| CTAT start-up | 2.87 us at tt, 4.02 us at ss_hot | 2.88 us at tt, 3.95 us at ss_hot | loop_start |
+| Nonlinear start-up | not listed | 2.96 to 9.94 us, nl_start 1 at every corner | loop_start |
+| Model error, model TC | 0.542 mV, 5.899 ppm/C | 0.498 mV, 10.435 ppm/C | model |
+| Trim step, ratio cold, ratio hot | 0.54282 mV, 0.9838, 1.0008 | 0.53354 mV, 0.9774, 1.0045 | trim_sweep |
+| Trim range at tt | not listed | -16.28, +16.13 mV | trim_sweep |
+| VREF, settling, supply current (10 us ramp) | 0.99776 V, 70.91 us, 26.724 uA | 0.99722 V, 71.02 us, 26.462 uA | powerup |
+| VREF, settling, supply current (100 us ramp) | 0.99989 V, 71.55 us, 26.235 uA | 0.99795 V, 71.77 us, 25.905 uA | powerup |
+| DAC reference at the first trial bit (10 us, 100 us ramp) | 0.022%, 0.015% | 0.021%, 0.0155% | powerup |
+
+- At ss the curve is now within 1.2 mV from -40 to 125 C, where before it fell 3.8 mV. At ff_hot
+  it rises monotonically by 3.5 mV (slope +22.8 ppm/C), which the tt fit does not reach. That is
+  above the plan's 15 ppm/C at every corner, though inside the 50 ppm/C limit.
+- The CTAT margin falls to 58.05 degrees at ss_cold (61.06 at tt), under the plan's 60 degrees
+  and above the 50 of the limit. Every operating point stays in its windows (op_misses 0).
+- The stability and loop start benches print every loop's operating point, and the dc and
+  powerup runs were read at their first operating point (pcas, sumtop) and along the VREF
+  waveform of the 10 us power-up (search over by 87 us, flat at 0.99722 V after).
+- Runs: `signoff sim signoff/eurvane.toml BENCH --corner CORNER --samples 0 -j 1 --out DIR` with
+  dc at tt, ss_cold, ss_hot, ff_hot and fs_hot, loop_start and stability at the same five,
+  powerup, model and trim_sweep at tt, on the drawn leaves. The dc rows tc_tt and hot_rise
+  are tt rows, so `signoff sim` reports them missed at the other corners.
 
 ### Sizing to the lines
 
 The trimmed input error alone takes 2.78 ppm/C of a 4 ppm/C budget, which leaves 2.9 ppm/C for
 every other line. R1 at 10 units takes 2.56 ppm/C of that, so it must grow. Two parallel strings
 of 20 units keep its value and its head share, and with it its temperature coefficient, in four
-times the area (1.28 ppm/C). `xschem/gen_r13_sch.py` takes the string count as a fourth argument.
+times the area (1.28 ppm/C). `xschem/gen_res.py` types series strings only, so this waits for a
+string count in the resistor generator.
 
 With the headroom above, the CTAT and nonlinear units (M18, M22, the K1 copy M1 and the
 replica M7 on pg_ctat, M10, the K2 copy M2 and the replica M8 on pg_nl) must reach about a
@@ -219,10 +269,10 @@ names its resistor units (R1 R2 R3 R4, res_high_po W=1 L=20) and the dc testbenc
 | 3 | 10 58 127 60.5 | whole circuit, summing copy currents, R3 held at 127 | 42.8 ppm/C | not run |
 | 4 | 10 65 109 61 | between attempts 2 and 3, by conductance | 21.6 ppm/C | 30.6 (ss_cold, ss_hot), 31.4 (ff_hot) |
 | 5 | 10 65 109 61 | as attempt 4, with K2 on its own long cascode (see Supply rejection) | 17.3 ppm/C | 23.9 (ss_cold, ss_hot), 26.2 (ff_hot) |
-
 | 6 | 10 65 109 61 | as attempt 5, with node B's leakage balanced on A (see Hot-end leakage) | 8.99 ppm/C | 23.1 (ss_cold, ss_hot), 12.2 (ff_hot), 5.3 (fs_hot) |
+| 7 | 10 69 109 62 | weights testbench with MPD at 1/6, R3 held, whole units (see Headroom for the units) | 6.61 ppm/C | 7.29 (ss_cold, ss_hot), 21.5 (ff_hot), 1.63 (fs_hot) |
 
-Attempt 6 is the design (`signoff sim signoff/eurvane.toml dc --samples 0`, all five corners). It meets the stretch limit of 12 ppm/C at tt. At ss the curve now falls 3.8 mV from -40 to 125 C, and the leakage that lifted the hot end had halved its box figure before (17.3 ppm/C in attempt 5).
+Attempt 7 is the design (`signoff sim signoff/eurvane.toml dc --samples 0` at all five corners, drawn leaves). It meets the stretch limit of 12 ppm/C at tt and the plan's 8 ppm/C at tt and ss, and ff_hot is now the worst corner. Attempt 6 met 12 ppm/C at tt, its curve at ss fell 3.8 mV from -40 to 125 C, and the leakage that lifted the hot end had halved its box figure before (17.3 ppm/C in attempt 5).
 
 - The first ff_hot figure (55.9 ppm/C) came from a testbench fault. In the dc testbench
   `reset` reloads the deck's own temperature, so a `set temp=27` placed before
