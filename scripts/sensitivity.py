@@ -34,20 +34,20 @@ class SensitivityError(Exception):
 
 CONTRIBUTORS = [
     # group, unit label, kind, cell, instance pattern, search
-    ("PTAT core mirror", "MPA", "gate", "eurvane_ptat", r"XMPA(_\d+)?", True),
-    ("PTAT core mirror", "MPB", "gate", "eurvane_ptat", r"XMPB(_\d+)?", True),
-    ("R2 drivers", "M18", "gate", "eurvane_ctat", r"XM18(_\d+)?", False),
-    ("R2 drivers", "M22", "gate", "eurvane_ctat", r"XM22(_\d+)?", False),
-    ("nonlinear unit", "M10", "gate", "eurvane_nl", r"XM10(_\d+)?", False),
-    ("CTAT bias copy", "ctat M1", "gate", "eurvane_ctat", r"XM1(_\d+)?", False),
-    ("nonlinear bias copy", "nl M1", "gate", "eurvane_nl", r"XM1(_\d+)?", False),
-    ("summing copies", "M1 (CTAT)", "gate", "eurvane_sum", r"XM1(_\d+)?", False),
-    ("summing copies", "M3 (PTAT)", "gate", "eurvane_sum", r"XM3(_\d+)?", False),
-    ("summing copies", "M2 (nonlinear)", "gate", "eurvane_sum", r"XM2(_\d+)?", False),
-    ("trim replica", "M7", "gate", "eurvane_sum", r"XM7(_\d+)?", False),
-    ("trim replica", "M9", "gate", "eurvane_sum", r"XM9(_\d+)?", False),
-    ("trim replica", "M8", "gate", "eurvane_sum", r"XM8(_\d+)?", False),
-    ("trim replica", "MPR", "gate", "eurvane_trim", r"XMPR(_\d+)?", False),
+    ("PTAT core mirror", "MPA", "gate", "eurvane_mirror", r"XMptat_MPA_\d+", True),
+    ("PTAT core mirror", "MPB", "gate", "eurvane_mirror", r"XMptat_MPB_\d+", True),
+    ("R2 drivers", "M18", "gate", "eurvane_mirror", r"XMctat_M18_\d+", False),
+    ("R2 drivers", "M22", "gate", "eurvane_mirror", r"XMctat_M22_\d+", False),
+    ("nonlinear unit", "M10", "gate", "eurvane_mirror", r"XMnl_M10_\d+", False),
+    ("CTAT bias copy", "ctat M1", "gate", "eurvane_mirror", r"XMctat_M1_\d+", False),
+    ("nonlinear bias copy", "nl M1", "gate", "eurvane_mirror", r"XMnl_M1_\d+", False),
+    ("summing copies", "M1 (CTAT)", "gate", "eurvane_mirror", r"XMsum_M1_\d+", False),
+    ("summing copies", "M3 (PTAT)", "gate", "eurvane_mirror", r"XMsum_M3_\d+", False),
+    ("summing copies", "M2 (nonlinear)", "gate", "eurvane_mirror", r"XMsum_M2_\d+", False),
+    ("trim replica", "M7", "gate", "eurvane_mirror", r"XMsum_M7_\d+", False),
+    ("trim replica", "M9", "gate", "eurvane_mirror", r"XMsum_M9_\d+", False),
+    ("trim replica", "M8", "gate", "eurvane_mirror", r"XMsum_M8_\d+", False),
+    ("trim replica", "MPR", "gate", "eurvane_mirror", r"XMtrim_MPR_\d+", False),
     ("trim replica", "MPL", "gate", "eurvane_trim", r"XMPL(_\d+)?", False),
     ("summing cascodes", "M4 (CTAT)", "gate", "eurvane_sum", r"XM4", False),
     ("summing cascodes", "M6 (PTAT)", "gate", "eurvane_sum", r"XM6", False),
@@ -68,9 +68,13 @@ CONTRIBUTORS = [
     ("CTAT amplifier", "M16 (sink)", "gate", "eurvane_ctat", r"XM16", False),
     ("CTAT amplifier", "M17 (sink)", "gate", "eurvane_ctat", r"XM17", False),
     ("nonlinear diode", "M8", "gate", "eurvane_nl", r"XM8", False),
-    ("R1 against R4", "R1", "resistor", "eurvane_r13", r"XR1_\d+", False),
-    ("R2 against R4", "R2", "resistor", "eurvane_ctat", r"XR2_\d+", False),
-    ("R3 against R4", "R3", "resistor", "eurvane_r13", r"XR3_\d+", False),
+    ("pcas bias", "MPC (copy)", "gate", "eurvane_ptat", r"XMPC", False),
+    ("pcas bias", "MNB (mirror)", "gate", "eurvane_ptat", r"XMNB", False),
+    ("pcas bias", "MNS (mirror)", "gate", "eurvane_ptat", r"XMNS", False),
+    ("pcas bias", "MPD (diode)", "gate", "eurvane_ptat", r"XMPD", False),
+    ("R1 against R4", "R1", "resistor", "eurvane_res", r"XR1_\d+", False),
+    ("R2 against R4", "R2", "resistor", "eurvane_res", r"XR2_\d+", False),
+    ("R3 against R4", "R3", "resistor", "eurvane_res", r"XR3_\d+", False),
     ("pnp", "Q1", "pnp", "eurvane_ctat", r"XQ1", False),
     ("subthreshold pair", "M4 against M3", "pair", "eurvane_ptat", r"XM4_\d+", True),
 ]
@@ -280,12 +284,26 @@ echo "body 20.2 $&v(b)" >> body_points.txt
 """
 
 
+def stage(folder, files, reuse):
+    """Write a run's files; False when reuse finds the same files already run to the end."""
+    folder = Path(folder)
+    if reuse and (folder / "run.ok").is_file() and all(
+            (folder / name).is_file() and (folder / name).read_text() == text for name, text in files.items()):
+        return False
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    for name, text in files.items():
+        (folder / name).write_text(text)
+    return True
+
+
 def run_ngspice(folder, home):
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env={**os.environ, "HOME": str(home)},
                             capture_output=True, text=True)
     (Path(folder) / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise SensitivityError(f"ngspice failed in {folder} (exit {result.returncode})")
+    (Path(folder) / "run.ok").write_text("")
 
 
 # FIGURES
@@ -363,6 +381,8 @@ def main():
     parser.add_argument("--samples", nargs="*", default=[], help="dc run folders of mismatch samples")
     parser.add_argument("--out", required=True)
     parser.add_argument("-j", type=int, default=2)
+    parser.add_argument("--reuse", action="store_true",
+                        help="keep runs in --out whose deck and cells are unchanged and that ran to the end")
     args = parser.parse_args()
     try:
         return report(args)
@@ -382,8 +402,9 @@ def report(args):
     nominal_points = dc_measure.read_points(run / "dc_points.txt")
     code = int(round(dc_measure.curve(nominal_points, "code")[0][1]))
     out = Path(args.out).resolve()
-    shutil.rmtree(out, ignore_errors=True)
-    out.mkdir(parents=True)
+    if not args.reuse:
+        shutil.rmtree(out, ignore_errors=True)
+    out.mkdir(parents=True, exist_ok=True)
 
     # kit sigma of each unit size, from pairs with a draw each
     lines = logical_lines(cells)
@@ -395,12 +416,10 @@ def report(args):
                 if size not in sizes:
                     sizes.append(size)
     header = header_of(deck)
-    for name, text in (("mismatch", mismatch_deck(header, sizes)), ("body", resistor_body_deck(header))):
-        folder = out / name
-        folder.mkdir()
-        (folder / "run.sp").write_text(text)
+    staged = [name for name, text in (("mismatch", mismatch_deck(header, sizes)), ("body", resistor_body_deck(header)))
+              if stage(out / name, {"run.sp": text}, args.reuse)]
     with ThreadPoolExecutor(max_workers=max(1, args.j)) as pool:
-        list(pool.map(lambda name: run_ngspice(out / name, home), ["mismatch", "body"]))
+        list(pool.map(lambda name: run_ngspice(out / name, home), staged))
     mc = read_mc_points(out / "mismatch" / "mc_points.txt")
     sigma_vt = {}
     for group, size in enumerate(sizes):
@@ -433,13 +452,11 @@ def report(args):
     def prepare(job):
         tag, text, control, special = job
         folder = out / tag
-        folder.mkdir()
-        (folder / "cells.spice").write_text(text)
         body_deck = deck if control is None else replace_control(deck, control)
         if special == "input":
             body_deck = shift_amplifier_input(body_deck, 1.0)
-        (folder / "run.sp").write_text(body_deck)
-        run_ngspice(folder, home)
+        if stage(folder, {"cells.spice": text, "run.sp": body_deck}, args.reuse):
+            run_ngspice(folder, home)
         return tag
 
     with ThreadPoolExecutor(max_workers=max(1, args.j)) as pool:
