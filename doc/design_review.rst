@@ -7,7 +7,9 @@ and the plan was fixed before the schematics were drawn. A second reading of the
 plan added cases 13 to 15; they are checked against the first circuit. A second review
 was held after the first circuit landed, on its netlists, benches and waveforms, and
 added cases 16 to 26; the revised circuit answers them. Cases 27 to 30 were found
-while the model, the controller's testbenches and its flow were built.
+while the model, the controller's testbenches and its flow were built. A third review,
+held after the brief was built and signed off, read a clean-clone CI run, mismatch draws
+at tt and ss_cold and probes of the generators' voltages, and added cases 31 to 37.
 
 Severity is serious, moderate or minor. "Covered by" names the bench, row or run
 that shows the fix; a row name refers to ``signoff/eurvane.toml``.
@@ -213,3 +215,57 @@ that shows the fix; a row name refers to ``signoff/eurvane.toml``.
      - minor
      - The flow constrains PGOOD with a 20 ns bound and no hold check, and the release passes the two synchroniser flops.
      - flow bench, rows slack_setup and slack_hold at the slow and fast corners
+   * - 31
+     - The hot-end rise is made in the PTAT core: node B and s3 leak to the substrate, the
+       core's mirror carries VR1/R1 plus that leakage, and every copy of pg_ptat copies it
+       (VREF 2.14 mV up from 95 to 125 C at tt on the extracted core).
+     - serious
+     - Eight nfet_01v8 60/1.5 junction cells on A (ports JD and JS, tied to A in the top
+       level) balance the leakage, since a smaller current in M4 lowers VR1. Their drains and
+       sources are kept on separate ports because Magic's extraction counts the diffusion of a
+       device with both terminals on one net twice.
+     - row hot_rise at tt and the printed row hot_rise_corners (dc testbench); the contribution
+       table of every leaf at 95, 110 and 125 C from ``make hot_end`` in the design notes
+   * - 32
+     - The slope of VREF(T) spreads 14 to 15 ppm/C (1 sigma) over mismatch, and no one line
+       explains it.
+     - serious
+     - A sensitivity table from whole-circuit simulation (``make sensitivity``) gives each
+       contributor a sigma line. The largest were the cascodes, because every weight unit sat
+       at the edge of saturation; MPD at 1/6 gives them headroom. Sizing the CTAT and
+       nonlinear units to a quarter of their sigma is not done (see the pending list).
+     - rows tc_samples (25 ppm/C, every sample) and slope_sigma (printed); the sensitivity
+       table in the design notes
+   * - 33
+     - Larger weight units slow the start-up: the search can begin on a DAC reference that
+       has not settled.
+     - serious
+     - The power-up testbench prints the DAC reference's distance from its held value at the
+       first trial bit. Stacked units (three 24/20 in series) were tried and left ctat_start
+       at 4.6 to 7.6 us, so they are not in the circuit.
+     - row search_reference (at most 1%, both ramps, every corner); rows ctat_start, nl_start
+   * - 34
+     - The CPU time of CI did not close for a two-core machine.
+     - serious
+     - trtol restored to 7 in the decks with the controller, KLU in the long decks, held-code
+       runs of 0.4 us with the latch code read back, a short search for the rejection samples.
+     - CPU time of each testbench in the design notes (Run times) and of the whole run in the
+       README
+   * - 35
+     - A drift budget of 0.7 mV of trimmed input error contradicts a per-sample TC of 25 ppm/C.
+     - moderate
+     - The own row trim_drift is tightened to 0.2 mV on every sample.
+     - row trim_drift (30 samples)
+   * - 36
+     - A 30-sample row cannot resolve its limit alone.
+     - moderate
+     - The rejection row's mean - 3 sigma is reported beside it, and the sensitivity table
+       predicts the sigma of the slope.
+     - row psrr_samples (30 samples at ss_cold); design notes, Supply rejection and Weights
+       under mismatch
+   * - 37
+     - The slope change of 12.5 ppm/C for 1% of the PTAT weight would mislead the sizing.
+     - moderate
+     - Sensitivities come from whole-circuit simulation. A VT error on a PTAT unit mostly
+       shifts VREF and hardly tilts it; the CTAT and nonlinear units and the cascodes tilt it.
+     - sensitivity table in the design notes

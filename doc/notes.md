@@ -149,11 +149,11 @@ R1 stays at 10 units, because two parallel strings of 20 need a generator that t
 strings. `signoff run signoff/eurvane_res.toml` ends SIGNOFF PASS with the R2/R4 band moved to
 1.1074 to 1.1185 (69/62 within the old relative width) and R3/R1 unchanged.
 
-Old against new on the drawn design. The main column holds the figures of The array in the top
+Old against new on the drawn design. The before column holds the figures of The array in the top
 level at tt and of attempt 6 at the other corners (Temperature coefficient: attempts so far), and
 its supply rejection at ss_cold is from the CI run of commit 36ac997.
 
-| Figure | main | MPD 1/6, R2 69, R4 62 | Testbench |
+| Figure | before (MPD 1/3) | MPD 1/6, R2 69, R4 62 | Testbench |
 |---|---|---|---|
 | TC at tt | 8.948 ppm/C | 6.609 ppm/C | dc |
 | TC at ss_cold, ss_hot | 23.1 ppm/C | 7.294 ppm/C | dc |
@@ -224,6 +224,74 @@ operating-point window. The loop start testbench shows what the larger gates cos
   --corner tt --at tramp=10u --schematic`, without C2) the DAC reference is 0.578% from its held
   value when the first trial bit is set, against 0.022% with the present units. Row
   search_reference holds there, and the other corners were not run.
+
+### Stacked units in the array (second trial, not in the circuit)
+
+The units on pg_ctat (ctat M18 and M22, sum M1 and M7) and on pg_nl (nl M10, sum M2 and
+M8) are each a stack of three pfet_01v8_lvt W=24 L=20 in series, for a third of the
+sigma of a W=8 L=20 unit at the same Vdsat. The PTAT units stay single W=8 L=20 devices.
+This trial was made on the array with MPD at 1/3, before the headroom change. The list puts the K1 and K2 copies in the centre column, with the R2 drivers mirrored
+about the centre beside them, so the drivers' centroid lies on the centre, K1's is a
+sixth of a row from it and K2's a third of a column from nl M10's.
+
+- The array has 28 weight devices and 40 dummies in two rows of 15 inside the ring, and
+  is 398.6 x 175.8 um (70070 um2) against 211.7 x 74.0 um (15669 um2). The dummies are
+  W=24 and every channel carries the 14 inner nets of the stacks besides the gates and
+  drains. `signoff run signoff/eurvane_mirror.toml` ends SIGNOFF PASS: 0 DRC errors, an
+  LVS match of 43 devices and 29 nets, a worst copy error of 0.00005% at tt, 0.00024% at
+  ss_cold and 0.0019% at ff_hot, and the planted wrong gate caught. A stack carries
+  940 nA at tt against 964 nA for a single unit on the same gate voltage.
+- The gate area on pg_ctat grows nine times (640 to 5760 um2, from about 5 to at most
+  48 pF beside C2's 10 pF), so the CTAT loop's unity gain falls from 295 to 106 kHz at
+  tt and from 209 to 82 kHz at ss_hot, and its phase margin rises by 2 to 5 degrees. The CTAT
+  start-up takes 6.5 to 8.7 us at the five corners against 2.7 to 4.0 us, and row
+  ctat_start (5 us) fails at every corner.
+- The ss_hot deck of that run, rerun with its waveforms written out, shows why. The kick
+  slews pg_ctat from 1.62 to 1.00 V in 4 us, lets go at two thirds of the R2 current,
+  and pg_ctat overshoots by 10 mV (6% of the current), which the amplifier takes back
+  in another 4 us. With M26 at 1/4 instead of 0.42/8 in a copy of the same netlist the
+  slew takes 1.5 us, but the current overshoots to 2.4 times its value and is still
+  2.3 times it after 30 us, since the amplifier moves pg_ctat by only about 10 mV/us.
+  A kick that lands near the final gate voltage instead of one that lets go on r2top
+  is needed, and none was tried.
+- The nonlinear start-up is unchanged (nl_start within 0.01% at every corner, 5.7 us at
+  tt).
+- The K1 slip fault now lists sum M1 at W=18 in its stack.
+
+| Figure | single units | stacked | Testbench |
+|---|---|---|---|
+| VREF after the search | 0.99425 V | 0.99448 V | dc |
+| VREF before the search | 1.0002 V | 1.00046 V | dc |
+| TC | 8.948 ppm/C | 8.209 ppm/C | dc |
+| VREF(125 C) - VREF(95 C) | -0.191 mV | -0.192 mV | dc |
+| Supply rejection | 52.296 dB | 52.376 dB | dc |
+| Searched code | 34 | 34 | dc |
+| Phase margins, least of five corners | PTAT 61.17, CTAT 64.46, NL 81.04 degrees | PTAT 61.21, CTAT 68.80, NL 80.98 degrees | stability |
+| CTAT start-up, five corners | 2.66 to 4.02 us | 6.52 to 8.67 us | loop_start |
+| Nonlinear start-up, five corners | 3.0 to 9.9 us | 3.0 to 9.9 us | loop_start |
+| VREF, settling, supply current (10 us ramp) | 0.99776 V, 70.91 us, 26.724 uA | 0.99799 V, 71.00 us, 26.724 uA | powerup |
+| VREF, settling, supply current (100 us ramp) | 0.99989 V, 71.55 us, 26.235 uA | 1.0001 V, 71.77 us, 26.236 uA | powerup |
+| Box TC of 30 samples | | 4.52 to 39.45 ppm/C, one above 25 | dc, samples |
+| Sigma and mean of the slope, 30 samples | | 12.52 and -0.49 ppm/C | dc, samples |
+| Spread of VREF after the search, 30 samples | | 0.335% (sigma/mean) | dc, samples |
+| Worst residual, worst trimmed-error drift, 30 samples | | 0.276 mV, 0.177 mV | dc, samples |
+
+- The slope is the least-squares slope of each sample's VREF over the 13 temperatures
+  from -40 to 125 C, in ppm/C of its value at 27 C, computed from the samples' points by
+  hand, since the dc measurement had no slope figure then. The worst sample by box TC (16, code 35)
+  has a slope of -33.4 ppm/C, and the next three have 25.2, -15.6 and -14.9 ppm/C.
+- The single-unit array was not run over samples then, so the sample rows have no entry in
+  its column. The nearest figures come from other circuits: 15.0 ppm/C of slope sigma and a box
+  TC of 13.1 to 44.8 ppm/C in the clean-clone CI run of commit 49efbc7, before the
+  hot-end fix, and
+  14.19 ppm/C on the schematics of the weights sensitivity run. The sensitivity table
+  predicted 11.67 ppm/C for the single units, and with the lines of the R2 drivers, the nonlinear unit
+  and the K1 and K2 copies cut to a third, 10.2 ppm/C, because the cascodes (5.89 and
+  7.10 ppm/C) stay. A 30-sample sigma lies within 0.80 to 1.34 of the true one, so 12.52
+  cannot tell the two apart. The stacks pay off only once the units have their headroom.
+- Runs: `signoff sim signoff/eurvane.toml loop_start stability -j 2` at all five corners,
+  `dc --corner tt --samples 30 -j 2` (which also runs the nominal point) and `powerup
+  --corner tt -j 2`. The single-unit column is from the runs of The array in the top level, on the circuit of attempt 6 (MPD at 1/3).
 
 ### Bias nodes when the search begins
 
@@ -796,10 +864,10 @@ units left the other leaves, and each drain that they fed became a port of its l
   On a copy of the project with the patch, the model testbench at tt gives a TC of
   203.4 ppm/C, so row model_tc fails as before.
 
-Old against new at tt, from the runs below on this branch and on an export of main
-(commit e3f5b8c) built the same way:
+Old against new at tt, from the runs below with the array and on commit e3f5b8c (units in
+their leaves) built the same way:
 
-| Figure | main | with the array | Testbench |
+| Figure | units in their leaves | with the array | Testbench |
 |---|---|---|---|
 | VREF after the search | 0.99412 V | 0.99425 V | dc |
 | TC | 8.986 ppm/C | 8.948 ppm/C | dc |
@@ -821,7 +889,7 @@ Old against new at tt, from the runs below on this branch and on an export of ma
   every corner (2.87 us at tt, 4.02 us at ss_hot against 3.90), from the array's gate
   and drain tracks. The nonlinear start-up is unchanged.
 - VREF is 0.13 mV higher everywhere. The same run with the array taken from its
-  schematic gives the same 0.99425 V, so it is not the array's wiring. On main the PTAT
+  schematic gives the same 0.99425 V, so it is not the array's wiring. Before, the PTAT
   references (MPA, MPB) came from the extracted core and had no source and drain
   resistance, while the summing copies came from the sheets with nrd and nrs of 0.036
   squares, which take 0.022% off a unit's current at 1 uA. All units now sit in one cell
@@ -829,7 +897,7 @@ Old against new at tt, from the runs below on this branch and on an export of ma
 - The weights testbench, which reads K1 through the second array, gives the same VEB
   within 6 uV from -40 to 125 C, and VGS8 and VR1 0.02% higher, the same shift.
 - The offset samples differ because moving devices changes the order of the mismatch
-  draws. Over both seeds the sigma is 0.73 mV with the array and 0.76 mV on main.
+  draws. Over both seeds the sigma is 0.73 mV with the array and 0.76 mV with the units in their leaves.
 - Runs: `signoff sim signoff/eurvane.toml BENCH --corner CORNER --out DIR` on one or two
   workers, with `--samples 0` for dc and weights and `--samples 30` (and `--seed 7`) for
   pair and offset. dc, powerup, model, trim_sweep, noise, weights, pair and offset ran at
