@@ -59,10 +59,12 @@ that are not in the repository are named as such.
 
 ## Weights under mismatch
 
-Across the 30 mismatch samples of the dc testbench the least-squares slope of VREF(T) over
--40 to 125 C (`slope_ppm`) has a sigma of 14.19 ppm/C and a mean of +9.69 ppm/C on the
-schematics (`signoff sim signoff/eurvane.toml dc --corner tt --samples 30 --schematic -j 2`).
-The box TC of those samples runs from 17.0 to 45.1 ppm/C.
+This section is for the design of commit c33ab06, with MPD at 1/3 and R1 to R4 of 10, 65, 109
+and 61 units. Across the 30 mismatch samples of the dc testbench the least-squares slope of
+VREF(T) over -40 to 125 C (`slope_ppm`) has a sigma of 13.74 ppm/C and a mean of -7.49 ppm/C on
+the schematics (`signoff sim signoff/eurvane.toml dc --corner tt --samples 30 --schematic -j 1`).
+The box TC of those samples runs from 2.56 to 38.88 ppm/C, and 6 of the 30 are over 25 ppm/C.
+The design before the array and the junction cells gave 14.19 ppm/C and a mean of +9.69 ppm/C.
 
 `make sensitivity` (`scripts/sensitivity.py`) breaks this sigma into lines. It holds the
 searched code (34) and sweeps the 13 temperatures of the dc testbench once for each
@@ -88,37 +90,41 @@ so their lines are the raw slope change.
 
 | Group | Units | Slope change | Kit sigma | Line (ppm/C) |
 |---|---|---|---|---|
-| PTAT core mirror | MPA, MPB (8/20) | +0.11, -0.00 ppm/C per mV | 0.684 mV | 0.07 |
-| R2 drivers | M18, M22 (8/20) | -2.47 ppm/C per mV each | 0.684 mV | 2.39 |
-| nonlinear unit | M10 (8/20) | -4.38 ppm/C per mV | 0.684 mV | 2.99 |
-| summing copies | M1, M3, M2 (8/20) | +4.98, -0.77, +4.42 ppm/C per mV | 0.684 mV | 4.58 |
+| PTAT core mirror | MPA, MPB (8/20) | +0.03, +0.08 ppm/C per mV | 0.684 mV | 0.06 |
+| R2 drivers | M18, M22 (8/20) | -2.46 ppm/C per mV each | 0.684 mV | 2.38 |
+| nonlinear unit | M10 (8/20) | -4.36 ppm/C per mV | 0.684 mV | 2.98 |
+| summing copies | M1, M3, M2 (8/20) | +4.96, -0.76, +4.40 ppm/C per mV | 0.684 mV | 4.56 |
 | bias copies | ctat M1, nl M1 (8/20) | at most 0.01 ppm/C per mV | 0.684 mV | 0.00 |
 | trim replica | M7, M9, M8, MPR, MPL (8/20) | at most 0.01 ppm/C per mV | 0.684 mV | 0.00 |
-| summing cascodes | M4, M6 (8/1), M5 (32/4) | +1.29, +1.29, +1.15 ppm/C per mV | 3.195, 0.757 mV | 5.89 |
-| generator cascodes | MCA, MCB, M19, M23, nl M11 (8/1) | -0.22, +0.66, -1.34, -1.34, -0.94 ppm/C per mV | 3.195 mV | 7.10 |
-| CTAT amplifier | pair, fold sources, cascodes, sinks | at most 0.42 ppm/C per mV | 0.55 to 1.62 mV | 0.57 |
-| nonlinear diode | M8 (80/1) | +0.09 ppm/C per mV | 0.368 mV | 0.03 |
-| R1 against R4 | 10 units | -15.0 ppm/C per % | 0.171 % | 2.56 |
-| R2 against R4 | 65 units | +8.42 ppm/C per % | 0.067 % | 0.56 |
-| R3 against R4 | 109 units | +4.54 ppm/C per % | 0.052 % | 0.23 |
-| pnp | Q1 | -0.35 ppm/C per % of IS | 1.78 % | 0.63 |
-| subthreshold pair | M4 against M3 | +0.38 ppm/C per mV | 0.347 mV | 0.13 |
-| trimmed input error drift | A - B | -5.52 mV of VREF per mV, slope sigma 0.500 uV/C | | 2.78 |
-| predicted sigma of the slope | | | | 11.67 |
-| 30 samples | | | | 14.19 |
+| summing cascodes | M4, M6 (8/1), M5 (32/4) | +1.29, +1.29, +1.15 ppm/C per mV | 3.195, 0.757 mV | 5.90 |
+| generator cascodes | MCA, MCB, M19, M23, nl M11 (8/1) | -0.23, +0.68, -1.33, -1.33, -0.94 ppm/C per mV | 3.195 mV | 7.09 |
+| CTAT amplifier | pair, fold sources, cascodes, sinks | at most 0.41 ppm/C per mV | 0.55 to 1.62 mV | 0.56 |
+| nonlinear diode | M8 (80/1) | +0.10 ppm/C per mV | 0.368 mV | 0.04 |
+| pcas bias | MPC (8/20), MNB, MNS (nfet 2/4), MPD (1/3) | +0.62, -1.32, +1.37, -0.54 ppm/C per mV | 0.684, 1.213, 1.213, 4.640 mV | 3.44 |
+| R1 against R4 | 10 units | -15.1 ppm/C per % | 0.172 % | 2.59 |
+| R2 against R4 | 65 units | +8.39 ppm/C per % | 0.067 % | 0.56 |
+| R3 against R4 | 109 units | +4.51 ppm/C per % | 0.052 % | 0.23 |
+| pnp | Q1 | -0.35 ppm/C per % of IS | 1.69 % | 0.60 |
+| subthreshold pair | M4 against M3 | +0.54 ppm/C per mV | 0.394 mV | 0.21 |
+| trimmed input error drift | A - B | -5.52 mV of VREF per mV, slope sigma 0.460 uV/C | | 2.55 |
+| predicted sigma of the slope | | | | 12.11 |
+| 30 samples | | | | 13.74 |
 
-The table is from `python3 scripts/sensitivity.py --run RUN/spec/dc/tt --samples RUN/spec/dc/tt_sample_*`
-on the 30-sample run above, which is what `make sensitivity` runs. A 30-sample sigma lies within
-0.80 to 1.34 of the true value (95%), so the prediction and the samples agree, but the samples
-leave room for a contributor of up to about 8 ppm/C that the table does not list. The bias of
-pcas (MPD, a pfet_01v8_lvt 1/3 diode, and the nfet 2/4 mirror MNB, MNS) is the next candidate
-and was not run.
+The table is from `python3 scripts/sensitivity.py --run RUN/spec/dc/tt --samples
+RUN/spec/dc/tt_sample_* -j 2 --out OUT --reuse` on the 30-sample run above, which is what `make
+sensitivity` runs. A 30-sample sigma lies within 0.80 to 1.34 of the true value (95%), so the
+prediction and the samples agree. At the point estimate they leave about 6.5 ppm/C for
+contributors that the table does not list.
 
+- The bias of pcas is new in the table and gives 3.44 ppm/C. MPD, a 1/3 diode with a 4.64 mV
+  sigma, takes 2.51 ppm/C of it, and MNB and MNS 1.6 ppm/C each. pcas sets the VDS of every unit
+  at the knee, so its error reaches the weights the way a cascode's does. The nfet 2/4 pairs
+  were drawn at 0.5 uA, where MNB and MNS carry about one unit current.
 - The kit draws only VT for these devices. A VT error on a PTAT unit mostly moves VREF
   (-2.2 mV per mV on the K3 copy M3) and hardly tilts it, because the copy's relative current
   error shrinks as gm/ID falls with temperature while the PTAT current rises. On the CTAT and
   nonlinear copies the two effects add, and 1 mV tilts the slope by 4.4 to 5.0 ppm/C. The
-  12.5 ppm/C per % of the PTAT weight holds for a ratio error, such as R1 (-15.0 ppm/C per %).
+  12.5 ppm/C per % of the PTAT weight holds for a ratio error, such as R1 (-15.1 ppm/C per %).
 - The cascodes are the largest group. Every unit of the mirrors sits at the edge of saturation
   (at tt the K1 copy has VDS 0.262 V against a Vdsat of 0.254 V, and the PTAT units 0.266 V against
   0.272 V), so the 3.2 mV sigma of an 8/1 cascode reaches its unit's current.
@@ -184,6 +190,12 @@ its supply rejection at ss_cold is from the CI run of commit 36ac997.
 - The stability and loop start benches print every loop's operating point, and the dc and
   powerup runs were read at their first operating point (pcas, sumtop) and along the VREF
   waveform of the 10 us power-up (search over by 87 us, flat at 0.99722 V after).
+- On the scratch copy with MPD at 1/6 and the old weights, the sensitivity run gave 1.01 ppm/C
+  for the summing cascodes and 0.99 ppm/C for the generator cascodes (5.90 and 7.09 in the table
+  above), while the R2 drivers (3.47), the nonlinear unit (3.93) and the summing copies (6.29)
+  grew a little, since the units follow their gates more closely. The dc testbench over 30
+  samples on the drawn leaves (tc_samples, slope_sigma, trim_drift, spread, residual) and `make
+  sensitivity` were not run on this design yet, so its sigma of the slope has no figure here.
 - Runs: `signoff sim signoff/eurvane.toml BENCH --corner CORNER --samples 0 -j 1 --out DIR` with
   dc at tt, ss_cold, ss_hot, ff_hot and fs_hot, loop_start and stability at the same five,
   powerup, model and trim_sweep at tt, on the drawn leaves. The dc rows tc_tt and hot_rise
