@@ -10,6 +10,7 @@ added cases 16 to 26; the revised circuit answers them. Cases 27 to 30 were foun
 while the model, the controller's testbenches and its flow were built. A third review,
 held after the brief was built and signed off, read a clean-clone CI run, mismatch draws
 at tt and ss_cold and probes of the generators' voltages, and added cases 31 to 37.
+Case 38 was found while the testbenches were made cheaper.
 
 Severity is serious, moderate or minor. "Covered by" names the bench, row or run
 that shows the fix; a row name refers to ``signoff/eurvane.toml``.
@@ -269,3 +270,12 @@ that shows the fix; a row name refers to ``signoff/eurvane.toml``.
      - Sensitivities come from whole-circuit simulation. A VT error on a PTAT unit mostly
        shifts VREF and hardly tilts it; the CTAT and nonlinear units and the cascodes tilt it.
      - sensitivity table in the design notes
+   * - 38
+     - With a 10 us ramp the trim latches do not reliably come out cleared to 100000: the
+       power-up testbench left 010000 at tt and 011111 at ss_hot and fs_hot before the
+       search, and the state moves with the simulator's step settings. Case 26 assumed a
+       cleared latch.
+     - minor
+     - Not fixed. The search sets every bit, so the calibrated code and VREF do not depend
+       on it; VREF before calibration does, and PGOOD must not come from it (case 25).
+     - power-up testbench latch waveforms (design notes, Run times); the pending list

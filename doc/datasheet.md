@@ -10,7 +10,7 @@ Every figure below is simulated, and each names its source.
 
 | Source | What is simulated |
 |---|---|
-| extracted core | the whole circuit in ngspice, with the drawn leaves (the PTAT generator, its amplifier, the nonlinear generator and the R1 and R3 array) as extracted netlists with wiring capacitance and the other blocks as schematics with junction areas and estimated wire loads (signoff labels these figures "on the schematic", because not every block is drawn) |
+| extracted core | the whole circuit in ngspice, with the drawn leaves (the PTAT generator, its amplifier, the nonlinear generator, the resistor array R1 to R4 and the array of weight mirror units) as extracted netlists with wiring capacitance and the other blocks as schematics with junction areas and estimated wire loads (signoff labels these figures "on the schematic", because not every block is drawn) |
 | drawn leaf | one drawn leaf alone, from its extracted netlist |
 | model | the Verilog-A model `model/eurvane.va`, fitted at each corner to block simulations of the same corner |
 | RTL, flow | the controller in Icarus, in ngspice around the model, and through the stock OpenROAD flow |
@@ -40,7 +40,7 @@ temperature.
 |---|---|---|
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | supply | ground |
-| VREF | output | 1.000 V; source impedance about R4 (61 units, 419 kOhm at 27 C), for gate loads only (2 pF in the testbenches) |
+| VREF | output | 1.000 V; source impedance about R4 (62 units, 426 kOhm at 27 C), for gate loads only (2 pF in the testbenches) |
 | PGOOD | input | power-good; high starts calibration, low resets the controller while the latches keep their code |
 | CLK | input | 1 MHz calibration clock |
 | CAL_DONE | output | high once the PTAT loop runs on the calibrated code |
@@ -49,7 +49,10 @@ temperature.
 ## Calibration
 
 At power-up the kick clears the trim latches to code 100000, the trim's zero, and the
-reference runs on it. The controller starts when PGOOD rises and runs the steps below at
+reference runs on it. With a 10 us ramp the latches can come out of the ramp on another
+code (010000 at tt and 011111 at ss_hot and fs_hot in the power-up testbench), which moves
+VREF before calibration only. The search sets every bit, so the calibrated code does not
+depend on it. The controller starts when PGOOD rises and runs the steps below at
 1 MHz. While CAL is high the PTAT loop is held by C1, the amplifier's inputs are tied to
 A, its output drives the sense inverter, and the DAC takes its code from TRIM with a
 half-step cell on, so that the search keeps the nearest code.
@@ -107,7 +110,7 @@ a nominal part searches code 34.
 
 | Quantity | Value | Source |
 |---|---|---|
-| Code at reset | 100000 | trim latches cleared by the kick |
+| Code at reset | 100000, or another code after a 10 us ramp (see Calibration) | trim latches cleared by the kick |
 | Step at the amplifier input, codes 16 to 48, closed loop | 0.543 mV per code at tt | extracted core, trim_sweep testbench |
 | Step at VREF, codes 16 to 48 | -2.94 mV per code at tt and 20 C | model, fitted at tt |
 | Step at -40 and 125 C against 27 C | 0.975 to 0.994 at -40 C and 0.996 to 1.017 at 125 C over the five corners | extracted core, trim_sweep testbench |
