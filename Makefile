@@ -17,7 +17,7 @@ build: netlists layout cosim model reset_test
 # The leaf sheets are the source. Only the two arrays are typed out by scripts,
 # each its sheet and its layout's placement, the resistors in units as the weight
 # fit chose them.
-RES_UNITS := 10 69 109 62 # R1 R2 R3 R4
+RES_UNITS := 10 65 109 61 # R1 R2 R3 R4
 RES_UNIT := --width 1 --length 20
 RES_ROWS := 5
 
@@ -134,7 +134,7 @@ $(MODEL_LIBRARY): model/eurvane.va
 # process against passives and supply.
 weights: build
 	signoff sim signoff/eurvane.toml weights --corner tt --samples 0
-	$(PYTHON) scripts/fit_weights.py build/signoff/eurvane.sim.weights/spec/weights/tt/weights.txt --r3-units 109 --step 1
+	$(PYTHON) scripts/fit_weights.py build/signoff/eurvane.sim.weights/spec/weights/tt/weights.txt --r3-units 109
 
 # SENSITIVITY
 # Outside CI: the slope of VREF(T) against each mismatch contributor at tt, from whole-circuit

@@ -109,12 +109,12 @@ def weights_of(design):
     return k1 * n4 / (drive_ctat * n2), k2 * n4 / (drive_nl * n3), k3 * n4 / n1
 
 
-def round_design(table, weights, target, mirrors, drivers, r1_units, tolerance, step=0.5):
+def round_design(table, weights, target, mirrors, drivers, r1_units, tolerance):
     """Whole-unit design closest to the continuous fit.
 
     R4 is rounded first, then R2 and R3 are searched near their refitted values
-    in steps of half a unit (two units in parallel give the half) or of a unit,
-    keeping VREF at 27 C within the tolerance and taking the lowest box TC.
+    in half units (two units in parallel give the half), keeping VREF at 27 C
+    within the tolerance and taking the lowest box TC.
     """
     a, b, c = weights
     k1, k2, k3 = mirrors
@@ -122,13 +122,13 @@ def round_design(table, weights, target, mirrors, drivers, r1_units, tolerance, 
     temp = table["temp"]
     best = None
     n4_ideal = c * r1_units / k3
-    for n4 in np.arange(round(n4_ideal / step) * step - 2, round(n4_ideal / step) * step + 2 + step, step):
+    for n4 in np.arange(round(2 * n4_ideal) / 2 - 2, round(2 * n4_ideal) / 2 + 2.5, 0.5):
         if n4 <= 0:
             continue
         n2_ideal = k1 * n4 / (drive_ctat * a)
         n3_ideal = k2 * n4 / (drive_nl * b)
-        n2_range = np.arange(round(n2_ideal / step) * step - 3, round(n2_ideal / step) * step + 3 + step, step)
-        n3_range = np.arange(round(n3_ideal / step) * step - 3, round(n3_ideal / step) * step + 3 + step, step)
+        n2_range = np.arange(round(2 * n2_ideal) / 2 - 3, round(2 * n2_ideal) / 2 + 3.5, 0.5)
+        n3_range = np.arange(round(2 * n3_ideal) / 2 - 3, round(2 * n3_ideal) / 2 + 3.5, 0.5)
         for n2, n3 in itertools.product(n2_range, n3_range):
             if n2 <= 0 or n3 <= 0:
                 continue
@@ -144,18 +144,18 @@ def round_design(table, weights, target, mirrors, drivers, r1_units, tolerance, 
     return best[1]
 
 
-def design_with_r3(table, r3_units, target, mirrors, drivers, r1_units, tolerance, step=0.5):
+def design_with_r3(table, r3_units, target, mirrors, drivers, r1_units, tolerance):
     """Whole-unit design with R3 held, for when the nonlinear loop fixes R3.
 
     The bows of VEB and VGS8 trade against each other along a flat valley, so R3
-    can be held where its loop wants it and R2 and R4 searched in steps of the unit.
+    can be held where its loop wants it and R2 and R4 searched in half units.
     """
     k1, k2, k3 = mirrors
     drive_ctat, drive_nl = drivers
     temp = table["temp"]
     best = None
-    for n4 in np.arange(step, 4.0 * r1_units * 10, step):
-        for n2 in np.arange(step, 400.0, step):
+    for n4 in np.arange(0.5, 4.0 * r1_units * 10, 0.5):
+        for n2 in np.arange(0.5, 400.0, 0.5):
             design = (k1, k2, k3, drive_ctat, drive_nl, r1_units, n2, r3_units, n4)
             vref = predict(table, weights_of(design))
             error = abs(at_room(temp, vref) / target - 1)
@@ -205,8 +205,6 @@ def main(argv=None):
     parser.add_argument("--unit-ohms", type=float, default=6876.0, help="one resistor unit at 27 C")
     parser.add_argument("--r3-units", type=float, help="hold R3 at this many units and search R2 and R4")
     parser.add_argument("--tolerance", type=float, default=0.003, help="allowed VREF(27 C) error, relative")
-    parser.add_argument("--step", type=float, default=0.5, choices=(0.5, 1.0),
-                        help="resistor unit step; the resistor array types whole series strings only")
     args = parser.parse_args(argv)
 
     try:
@@ -214,10 +212,10 @@ def main(argv=None):
         weights = fit_continuous(table, args.target)
         if args.r3_units:
             design = design_with_r3(table, args.r3_units, args.target, args.mirrors, args.drivers,
-                                    args.r1_units, args.tolerance, args.step)
+                                    args.r1_units, args.tolerance)
         else:
             design = round_design(table, weights, args.target, args.mirrors, args.drivers,
-                                  args.r1_units, args.tolerance, args.step)
+                                  args.r1_units, args.tolerance)
     except FitError as error:
         print(f"fit_weights: {error}", file=sys.stderr)
         return 1

@@ -123,15 +123,3 @@ def test_held_r3_fails_when_the_level_is_out_of_reach():
     table = synthetic()
     with pytest.raises(fit_weights.FitError):
         fit_weights.design_with_r3(table, 60 / 0.45, 1000.0, (1, 1, 1), (2, 1), 10, 0.003)
-
-
-def test_whole_unit_step_gives_integer_counts():
-    # these weights are exactly R2 = 61, R3 = 135.5 and R4 = 61 units, which a step of one unit cannot type
-    table = synthetic((0.5, 61 / 135.5, 6.1))
-    weights = fit_weights.fit_continuous(table, 1.0)
-    halves = fit_weights.round_design(table, weights, 1.0, (1, 1, 1), (2, 1), 10, 0.003)
-    assert halves[7] == pytest.approx(135.5)
-    design = fit_weights.round_design(table, weights, 1.0, (1, 1, 1), (2, 1), 10, 0.003, step=1.0)
-    assert all(float(units).is_integer() for units in design[6:])
-    held = fit_weights.design_with_r3(table, 135, 1.0, (1, 1, 1), (2, 1), 10, 0.003, step=1.0)
-    assert all(float(units).is_integer() for units in held[6:])
