@@ -177,12 +177,12 @@ device sky130_fd_pr__nfet_01v8 49 $ys w 2 l 4 nf 1
 device sky130_fd_pr__nfet_01v8 56 $ys w 2 l 4 nf 1
 
 # MIRROR ROW
-# pfet_01v8_lvt units 8/20 side by side, then the 8/1 cascodes and MPD 1/6,
+# pfet_01v8_lvt units 8/20 side by side, then the 8/1 cascodes and MPD 1/3,
 # in one nwell with its own tap ring. The core's mirror units MPA and MPB sit in
 # the weight mirror array and reach the cascodes on da and db.
 set yp 105.6
 set p_left -11.1
-set p_right 90.0
+set p_right 87.0
 set p_bottom [expr {$yp - 5.2}]
 set p_top [expr {$yp + 5.2}]
 set t_sense 94.0
@@ -205,7 +205,7 @@ foreach {x} {0 21.78} {
 }
 device sky130_fd_pr__pfet_01v8_lvt 77.62 $yp w 8 l 1 nf 1
 device sky130_fd_pr__pfet_01v8_lvt 80.4 $yp w 8 l 1 nf 1
-device sky130_fd_pr__pfet_01v8_lvt 85.68 $yp w 1 l 6 nf 1
+device sky130_fd_pr__pfet_01v8_lvt 84.18 $yp w 1 l 3 nf 1
 
 # MPS and MPC drains
 stub 10.145 $yp $t_sense
@@ -221,8 +221,8 @@ stub 80.4 $g_top $t_pcas_top
 
 # MPD
 rail_stub 82.535 $yp $p_top
-stub 88.825 $yp $t_pcas
-stub 85.68 [expr {$yp + 0.82}] $t_pcas_top
+stub 85.825 $yp $t_pcas
+stub 84.18 [expr {$yp + 0.82}] $t_pcas_top
 
 # MNB and MNS
 rail_stub 46.855 $ys $n_top
@@ -239,8 +239,8 @@ track $t_da 76.975 76.975
 track $t_db 79.755 79.755
 track $t_a $a_spine 78.265
 track $t_b $b_spine 81.045
-track $t_pcas 58.145 88.825
-track $t_pg_ptat 0 93.0
+track $t_pcas 58.145 87.8
+track $t_pg_ptat 0 90.0
 track $t_pcas_top 77.62 87.8
 spine $a_spine [lower_track 2 A] $t_a
 spine $b_spine [lower_track 1 B] $t_b
@@ -255,10 +255,10 @@ box values [expr {round(200*$cx)}] [expr {round(200*$cy)}] [expr {round(200*$cx)
 getcell $c1 child 0 0
 via12 $p_right $yp
 via23 $p_right $yp
-rect m3 [expr {$p_right - 0.26}] [expr {$yp - 0.25}] 92.7 [expr {$yp + 0.25}]
-rect m3 92.2 [expr {$cy + 10}] 92.7 [expr {$yp + 0.25}]
-via34 93.0 $t_pg_ptat
-rect m4 92.75 [expr {$cy + 8}] 93.25 $t_pg_ptat
+rect m3 [expr {$p_right - 0.26}] [expr {$yp - 0.25}] 89.7 [expr {$yp + 0.25}]
+rect m3 89.2 [expr {$cy + 10}] 89.7 [expr {$yp + 0.25}]
+via34 90.0 $t_pg_ptat
+rect m4 89.75 [expr {$cy + 8}] 90.25 $t_pg_ptat
 
 # PORTS
 pin VDD 1 metal1 $p_left $yp

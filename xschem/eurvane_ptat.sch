@@ -68,7 +68,7 @@ spiceprefix=X
 T {copies nb} 240 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -480 0 0 {name=MPD
 W=1
-L=6
+L=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -80,8 +80,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {128x below the cascode:} 140 -390 0 0 0.25 0.25 {}
-T {0.27 to 0.38 V on the units} 140 -370 0 0 0.25 0.25 {}
+T {64x below the cascode:} 140 -390 0 0 0.25 0.25 {}
+T {0.20 to 0.28 V on the units} 140 -370 0 0 0.25 0.25 {}
 C {devices/lab_wire.sym} 120 -260 0 0 {name=l1 sig_type=std_logic lab=nb}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 380 -480 0 0 {name=MPS
 W=8
