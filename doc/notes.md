@@ -129,16 +129,16 @@ contributors that the table does not list.
   (at tt the K1 copy has VDS 0.262 V against a Vdsat of 0.254 V, and the PTAT units 0.266 V against
   0.272 V), so the 3.2 mV sigma of an 8/1 cascode reaches its unit's current.
 
-### Headroom for the units
+### Headroom for the units (tried, not in the circuit)
 
-MPD is now W=1 L=6 instead of L=3, in the sheet and in the drawn core, so pcas sits about
-0.14 V lower and the units leave the edge of saturation. In the drawn row MPD keeps its source
-strip where it was and grows to the right, and the nwell, its tap ring and C1's straps move
-3 um right, inside the leaf's old outline (13849 um2). `signoff run signoff/eurvane_ptat.toml`
-ends SIGNOFF PASS (DRC clean, LVS match), with dvgs 65.79 mV at tt against 66.31 mV before and
+MPD at W=1 L=6 instead of L=3, in the sheet and in the drawn core, puts pcas about 0.14 V
+lower, so the units leave the edge of saturation. In the drawn row MPD kept its source strip
+where it was and grew to the right, and the nwell, its tap ring and C1's straps moved 3 um
+right, inside the leaf's old outline (13849 um2). `signoff run signoff/eurvane_ptat.toml`
+ended SIGNOFF PASS (DRC clean, LVS match), with dvgs 65.79 mV at tt against 66.31 mV before and
 pcas at 848, 586 and 1109 mV at tt, ss_cold and ff_hot.
 
-On the whole circuit at tt the summing copies now have VDS 0.381 V at 27 C (sumtop 1.419 V,
+On the whole circuit at tt the summing copies then had VDS 0.381 V at 27 C (sumtop 1.419 V,
 pcas 0.854 V), and 0.270 V at ss_cold at -40 C and 1.62 V. A scratch copy of the sheets gave
 Vdsat 0.251 V at tt and 0.199 V at ss_cold for the copies, and the amplifier's tail cascode keeps
 0.168 V against 0.058 V at ss_cold, which is the least margin left. pcas therefore cannot go much
@@ -147,19 +147,27 @@ lower without a change in the amplifier.
 With the old weights the copies no longer lose current at the knee, and the nominal slope moved
 from +6.0 to -28.0 ppm/C on a scratch copy. The weights testbench on the drawn design, with MPD
 at 1/6 and the old units (`signoff sim signoff/eurvane.toml weights --corner tt --samples 0`),
-gives VREF 1.00536, 1.00309 and 0.99872 V at -40, 27 and 125 C. Its table, fitted with R3 held at
-109 units, asks for R2 of 68.5 units and R4 of 62 (3.23 ppm/C predicted). The resistor array
-types whole series strings only, so `scripts/fit_weights.py` now takes `--step 1`, which `make
-weights` passes. It gives R2 69 and R4 62 units (6.52 ppm/C predicted, VREF(27 C) 0.095% low).
-R1 stays at 10 units, because two parallel strings of 20 need a generator that types parallel
-strings. `signoff run signoff/eurvane_res.toml` ends SIGNOFF PASS with the R2/R4 band moved to
-1.1074 to 1.1185 (69/62 within the old relative width) and R3/R1 unchanged.
+gave VREF 1.00536, 1.00309 and 0.99872 V at -40, 27 and 125 C. Its table, fitted with R3 held at
+109 units, asked for R2 of 68.5 units and R4 of 62 (3.23 ppm/C predicted), and in whole units
+R2 69 and R4 62 (6.52 ppm/C predicted, VREF(27 C) 0.095% low). R1 stayed at 10 units.
 
-Old against new on the drawn design. The before column holds the figures of The array in the top
+The clean-clone CI run of that design (commit baef9a4, `bash .ci/run` with an empty HOME, 22.1
+minutes and 148 CPU minutes on 8 cores) met every row but two that the circuit had met
+before, and the change was taken out again (the design is attempt 6 of the TC table):
+- trim_range_low: -15.78 mV at ss_cold and ss_hot against at most -16 mV (-16.12 mV before).
+  The step at ss fell to 0.514 mV, so the range from code 0 to 63 shrank by about 2%.
+- trim_step_temperature_cold: 0.9695 at ff_hot against at least 0.97 (0.9747 before).
+Both come from the lower pcas, which also biases the amplifier's cascodes and the DAC's replica
+cascodes. Over the 30 mismatch samples at tt the same run gave a box TC of 2.2 to 24.1 ppm/C
+(tc_samples met at 25), a sigma of the slope of 8.68 ppm/C against 14 to 15 before, and a
+trimmed-error drift of at most 0.176 mV. The headroom is therefore the first fix to bring back,
+with the amplifier's and the DAC's cascodes given a bias of their own.
+
+Old against new on the drawn design, from the runs named below the table. The before column holds the figures of The array in the top
 level at tt and of attempt 6 at the other corners (Temperature coefficient: attempts so far), and
 its supply rejection at ss_cold is from the CI run of commit 36ac997.
 
-| Figure | before (MPD 1/3) | MPD 1/6, R2 69, R4 62 | Testbench |
+| Figure | MPD 1/3, the design | MPD 1/6, R2 69, R4 62, taken out | Testbench |
 |---|---|---|---|
 | TC at tt | 8.948 ppm/C | 6.609 ppm/C | dc |
 | TC at ss_cold, ss_hot | 23.1 ppm/C | 7.294 ppm/C | dc |
@@ -193,9 +201,8 @@ its supply rejection at ss_cold is from the CI run of commit 36ac997.
 - On the scratch copy with MPD at 1/6 and the old weights, the sensitivity run gave 1.01 ppm/C
   for the summing cascodes and 0.99 ppm/C for the generator cascodes (5.90 and 7.09 in the table
   above), while the R2 drivers (3.47), the nonlinear unit (3.93) and the summing copies (6.29)
-  grew a little, since the units follow their gates more closely. The dc testbench over 30
-  samples on the drawn leaves (tc_samples, slope_sigma, trim_drift, spread, residual) and `make
-  sensitivity` were not run on this design yet, so its sigma of the slope has no figure here.
+  grew a little, since the units follow their gates more closely. `make sensitivity` was not
+  run on this design. Its 30 samples are in the CI run named above.
 - Runs: `signoff sim signoff/eurvane.toml BENCH --corner CORNER --samples 0 -j 1 --out DIR` with
   dc at tt, ss_cold, ss_hot, ff_hot and fs_hot, loop_start and stability at the same five,
   powerup, model and trim_sweep at tt, on the drawn leaves. The dc rows tc_tt and hot_rise
@@ -354,9 +361,9 @@ names its resistor units (R1 R2 R3 R4, res_high_po W=1 L=20) and the dc testbenc
 | 4 | 10 65 109 61 | between attempts 2 and 3, by conductance | 21.6 ppm/C | 30.6 (ss_cold, ss_hot), 31.4 (ff_hot) |
 | 5 | 10 65 109 61 | as attempt 4, with K2 on its own long cascode (see Supply rejection) | 17.3 ppm/C | 23.9 (ss_cold, ss_hot), 26.2 (ff_hot) |
 | 6 | 10 65 109 61 | as attempt 5, with node B's leakage balanced on A (see Hot-end leakage) | 8.99 ppm/C | 23.1 (ss_cold, ss_hot), 12.2 (ff_hot), 5.3 (fs_hot) |
-| 7 | 10 69 109 62 | weights testbench with MPD at 1/6, R3 held, whole units (see Headroom for the units) | 6.61 ppm/C | 7.29 (ss_cold, ss_hot), 21.5 (ff_hot), 1.63 (fs_hot) |
+| 7 | 10 69 109 62 | weights testbench with MPD at 1/6, R3 held, whole units (taken out, see Headroom for the units) | 6.61 ppm/C | 7.29 (ss_cold, ss_hot), 21.5 (ff_hot), 1.63 (fs_hot) |
 
-Attempt 7 is the design (`signoff sim signoff/eurvane.toml dc --samples 0` at all five corners, drawn leaves). It meets the stretch limit of 12 ppm/C at tt and the plan's 8 ppm/C at tt and ss, and ff_hot is now the worst corner. Attempt 6 met 12 ppm/C at tt, its curve at ss fell 3.8 mV from -40 to 125 C, and the leakage that lifted the hot end had halved its box figure before (17.3 ppm/C in attempt 5).
+Attempt 6 is the design (`signoff sim signoff/eurvane.toml dc --samples 0`, all five corners, drawn leaves). It meets the stretch limit of 12 ppm/C at tt. At ss its curve falls 3.8 mV from -40 to 125 C, and the leakage that lifted the hot end had halved its box figure before (17.3 ppm/C in attempt 5). Attempt 7 met the plan's 8 ppm/C at tt and ss but shrank the trim range and was taken out (see Headroom for the units).
 
 - The first ff_hot figure (55.9 ppm/C) came from a testbench fault. In the dc testbench
   `reset` reloads the deck's own temperature, so a `set temp=27` placed before
