@@ -15,8 +15,11 @@ Every figure below is simulated, and each names its source.
 | model | the Verilog-A model `model/eurvane.va`, fitted at each corner to block simulations of the same corner |
 | RTL, flow | the controller in Icarus, in ngspice around the model, and through the stock OpenROAD flow |
 
-Unless a figure names another run, it comes from the CI run of commit 36ac997
-(`bash .ci/run` in a clean clone with an empty HOME, 25.3 minutes on 8 cores).
+The dc, rejection, trim and decision figures come from `signoff sim signoff/eurvane.toml
+dc psrr_samples trim_sweep decision --samples 30` on the circuit of commit cdf6290, and the
+areas from the drawn leaves' own configurations in the CI run of that commit. The power-up,
+stability, noise, model and controller figures and the plots are from the CI run of commit
+36ac997, before the junction cells and the arrays, and were not rerun for this revision.
 The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C),
 ff_hot (1.98 V, 125 C) and fs_hot (1.62 V, 125 C), with high resistors and capacitors at
 the slow and fs corners and low ones at ff. Every part calibrates at its corner's own
@@ -132,13 +135,16 @@ Limits are the specification's. Rows marked "own" are the project's own budgets.
 | VREF after power-up and calibration | five corners, 10 and 100 us ramps, input shifted by about 9 mV | 0.9976 to 1.0121 V | 0.97 to 1.03 V | extracted core, powerup testbench |
 | Settling to 0.2% after VDD crosses 1.62 V | same | 70.5 to 72.9 us | at most 150 us | extracted core, powerup testbench |
 | Supply current | tt, 1.8 V, 27 C | 26.2 to 26.7 uA (includes the testbench's 0.3 uA shift current) | at most 80 uA | extracted core, powerup testbench |
-| VREF at 27 C after calibration | every corner | 0.9907 to 1.0043 V | 0.97 to 1.03 V | extracted core, dc testbench |
-| Box TC, -40 to 125 C | tt / ss_cold / ss_hot / ff_hot / fs_hot | 15.1 / 17.3 / 17.3 / 25.8 / 16.7 ppm/C | at most 50 (12 at tt, stretch) | extracted core, dc testbench |
-| Box TC, every mismatch sample | tt, 30 samples | 13.1 to 44.8 ppm/C | at most 50 (own) | extracted core, dc testbench |
-| Drift of the trimmed input error, -40 to 125 C | tt, 30 samples | 0.017 to 0.241 mV peak to peak | 0.7 mV (own) | extracted core, dc testbench |
+| VREF at 27 C after calibration | every corner | 0.9908 to 1.0045 V | 0.97 to 1.03 V | extracted core, dc testbench |
+| Box TC, -40 to 125 C | tt / ss_cold / ss_hot / ff_hot / fs_hot | 8.9 / 23.1 / 23.1 / 12.3 / 5.3 ppm/C | at most 50 (12 at tt, stretch) | extracted core, dc testbench |
+| VREF(125 C) - VREF(95 C) | tt / ss / ff_hot / fs_hot | -0.191 / -0.685 / +0.490 / +0.010 mV | within 0.3 mV at tt (own) | extracted core, dc testbench |
+| Box TC, every mismatch sample | tt, 30 samples | 3.6 to 38.8 ppm/C (four above 25) | at most 25 (own, pending) | extracted core, dc testbench |
+| Sigma of the linear slope of VREF(T) | tt, 30 samples | 14.9 ppm/C | printed | extracted core, dc testbench |
+| Drift of the trimmed input error, -40 to 125 C | tt, 30 samples | 0.010 to 0.177 mV peak to peak | 0.2 mV (own) | extracted core, dc testbench |
 | DC supply rejection, 1.62 to 1.98 V | worst corner | 49.2 dB (ss_cold) | at least 46 dB | extracted core, dc testbench |
-| VREF spread at 27 C, sigma/mean | tt, 30 samples, before / after calibration | 0.523% / 0.497% (3 sigma 1.49% after) | 3 sigma within 2% after calibration | extracted core, dc testbench |
-| Amplifier input error after calibration | tt, 30 samples | 0.001 to 0.294 mV | 0.5 mV (stretch) | extracted core, dc testbench |
+| DC supply rejection, every mismatch sample | ss_cold, 30 samples, each on its own searched code | 44.1 to 60.2 dB (five below 46), mean 49.1 dB, mean - 3 sigma 37.8 dB | at least 46 dB (own, pending) | extracted core, psrr_samples testbench |
+| VREF spread at 27 C, sigma/mean | tt, 30 samples, before / after calibration | 0.609% / 0.446% (3 sigma 1.34% after) | 3 sigma within 2% after calibration | extracted core, dc testbench |
+| Amplifier input error after calibration | tt, 30 samples | 0.008 to 0.280 mV | 0.5 mV (stretch) | extracted core, dc testbench |
 | Amplifier input offset | tt, 30 samples | 0.604 mV sigma | 3 sigma within 3.5 mV (own) | extracted core, offset testbench |
 | Subthreshold pair, sigma of the VGS difference | tt, 30 samples | 0.303 mV | at most 0.5 mV | drawn leaf eurvane_ptat, pair testbench |
 | Phase margin, PTAT / CTAT / nonlinear loop | every corner | 57.9 / 67.3 / 82.1 degrees at least | at least 50 degrees | extracted core, stability testbench |
@@ -199,16 +205,17 @@ logic beside it.
 
 ## Area
 
-The core is drawn in four leaves. The areas are bounding boxes from signoff's run on
-each leaf's own configuration in the CI run, and bind nothing. The trim DAC, the CTAT
-generator, the summing block and the start-up are not drawn, and the controller's area
-is that of the routed block above.
+The analog core is drawn in five leaves. The areas are bounding boxes from signoff's run on
+each leaf's own configuration in the CI run of commit cdf6290, and bind nothing. The trim DAC, the CTAT
+generator's amplifier and pnp, the summing cascodes and the start-up are not drawn, and the
+controller's area is that of the routed block above.
 
 | Leaf | Contents | Area |
 |---|---|---|
-| eurvane_ptat | M4 and M3 as a 3 x 3 common centroid with a dummy ring, the PTAT mirrors, C1 | 13140 um2 |
+| eurvane_ptat | M4 and M3 as a 3 x 3 common centroid with a dummy ring, eight junction cells on A, the PTAT cascodes and bias, C1 | 13849 um2 |
 | eurvane_ptat_amp | folded-cascode PTAT amplifier, sense inverter and switches | 15347 um2 |
-| eurvane_nl | M8, M9, their mirror units and C3 | 5290 um2 |
-| eurvane_r13 | R1 and R3, interdigitated units with end dummies | 5952 um2 |
+| eurvane_nl | M8, M9, their cascodes and C3 | 5290 um2 |
+| eurvane_res | R1 to R4, 245 interdigitated res_high_po units with a dummy at each row end | 14347 um2 |
+| eurvane_mirror | the 14 pfet units that set the weights, in one array inside a dummy ring | 15669 um2 |
 
 ![PTAT amplifier layout](eurvane_ptat_amp_layout.png)

@@ -538,23 +538,27 @@ Failures met on the way:
   controller's transient search in the dc testbench (34, 32, 32 and 36), with the same
   VREF at both supply ends to 1 uV and the same rejection (`signoff sim
   signoff/eurvane.toml dc --corner ss_cold --samples 4`).
-- On the present circuit two of the 30 samples miss 46 dB (`signoff sim
-  signoff/eurvane.toml psrr_samples`): sample 16 gives 45.64 dB and sample 11 45.90 dB.
-  The 30 samples give 45.6 to 63.9 dB, a mean of 50.66 dB and a sigma of 3.97 dB, so the
-  mean less three sigma is 38.7 dB. The circuit was not changed for this row.
+- Before the junction cells and the arrays (the circuit of commit 49efbc7 with the present
+  testbenches, `signoff sim signoff/eurvane.toml psrr_samples`) two of the 30 samples
+  missed 46 dB: 45.64 and 45.90 dB, with a mean of 50.66 dB and a sigma of 3.97 dB.
+- On the present circuit five of the 30 samples miss 46 dB (samples 23 at 44.09, 15 at 44.46, 18 at 45.02, 7 at 45.28, 24 at 45.53 dB), from the CI run of commit cdf6290.
+  The 30 samples give 44.09 to 60.24 dB, a mean of 49.14 dB and a sigma of 3.78 dB, so the
+  mean less three sigma is 37.8 dB against 46 dB. The row stands in the pending list. MPD at
+  1/6 gave 63.6 dB on the nominal part at ss_cold but shrank the trim range (see Headroom for
+  the units), and its samples were not run at ss_cold.
 
   | Sample | dB | Code | Sample | dB | Code | Sample | dB | Code |
   |---|---|---|---|---|---|---|---|---|
-  | 1 | 49.69 | 34 | 11 | 45.90 | 35 | 21 | 54.35 | 32 |
-  | 2 | 53.98 | 32 | 12 | 51.95 | 35 | 22 | 48.07 | 33 |
-  | 3 | 49.26 | 32 | 13 | 53.57 | 33 | 23 | 53.51 | 35 |
-  | 4 | 47.90 | 36 | 14 | 63.89 | 35 | 24 | 49.19 | 34 |
-  | 5 | 51.10 | 35 | 15 | 47.67 | 35 | 25 | 47.01 | 33 |
-  | 6 | 50.30 | 33 | 16 | 45.64 | 34 | 26 | 48.08 | 34 |
-  | 7 | 47.56 | 35 | 17 | 51.50 | 35 | 27 | 49.46 | 34 |
-  | 8 | 49.12 | 33 | 18 | 52.54 | 32 | 28 | 49.03 | 33 |
-  | 9 | 60.76 | 34 | 19 | 51.03 | 36 | 29 | 49.40 | 33 |
-  | 10 | 48.97 | 36 | 20 | 46.94 | 34 | 30 | 52.34 | 34 |
+  | 1 | 48.07 | 33 | 11 | 48.33 | 34 | 21 | 47.82 | 33 |
+  | 2 | 46.89 | 34 | 12 | 60.24 | 33 | 22 | 46.78 | 32 |
+  | 3 | 46.88 | 34 | 13 | 48.39 | 33 | 23 | 44.09 | 34 |
+  | 4 | 48.22 | 34 | 14 | 46.07 | 32 | 24 | 45.53 | 31 |
+  | 5 | 50.22 | 34 | 15 | 44.46 | 33 | 25 | 50.79 | 32 |
+  | 6 | 56.86 | 35 | 16 | 52.54 | 35 | 26 | 50.70 | 35 |
+  | 7 | 45.28 | 34 | 17 | 53.28 | 34 | 27 | 48.78 | 37 |
+  | 8 | 47.42 | 34 | 18 | 45.02 | 33 | 28 | 50.81 | 35 |
+  | 9 | 48.52 | 34 | 19 | 51.80 | 32 | 29 | 46.99 | 32 |
+  | 10 | 56.48 | 34 | 20 | 48.01 | 31 | 30 | 48.81 | 35 |
 
 ## Hot droop at fs
 
