@@ -39,7 +39,7 @@ through a 6-bit current trim at every power-up.
 The figures below are from `signoff sim signoff/eurvane.toml dc psrr_samples trim_sweep
 decision --samples 30 -j 8` and `signoff sim signoff/eurvane.toml dc powerup --corner tt` on
 the circuit of commit cdf6290, and from the drawn leaves' own configurations in the clean-clone
-CI run of that commit (`bash .ci/run` with an empty HOME), each of which ended `SIGNOFF PASS`.
+CI run of that commit (`bash .ci/run` with an empty HOME), which each ended `SIGNOFF PASS`.
 That CI run was still simulating the whole circuit when this was written, so its table is not
 copied here. The CI run of commit baef9a4, the same design with MPD at 1/6 (taken out again),
 took 22.1 minutes and 148 CPU minutes (user and system time) on 8 cores.

@@ -397,8 +397,9 @@ scratch decks, code 34):
 
 Values are VREF(125 C) - VREF(95 C) in mV, at 1.8 V (tt), 1.62 V (ss, fs) and 1.98 V (ff).
 The dc testbench now prints this figure as hot_rise_mv at every corner, with the own row
-hot_rise (within 0.3 mV) at tt. With eight cells it gives -0.194 mV at tt, -0.688 at ss,
-+0.486 at ff_hot and +0.010 at fs_hot (`signoff sim signoff/eurvane.toml dc --samples 0`).
+hot_rise (within 0.3 mV) at tt. With eight cells and the arrays it gives -0.191 mV at tt,
+-0.685 at ss, +0.490 at ff_hot and +0.010 at fs_hot (`signoff sim signoff/eurvane.toml dc
+--samples 0` on the circuit of commit cdf6290).
 The balance does not hold exactly over the corners, because the gain from M4's current to
 VR1 changes with the inversion level of the pair.
 
