@@ -59,7 +59,7 @@ six in that of baef9a4.
 | VREF at 27 C after calibration | 0.97 to 1.03 V | 0.9908 to 1.0045 V | dc |
 | DC supply rejection | at least 46 dB | 49.2 dB (ss_cold) | dc |
 | DC supply rejection, every sample at ss_cold (own) | at least 46 dB | 44.1 to 60.2 dB, five below 46 (pending) | psrr_samples |
-| box TC, every sample at tt (own) | at most 25 ppm/C | 3.6 to 38.8 ppm/C, four above 25 (pending) | dc, 30 samples |
+| box TC, every sample at tt (own) | at most 25 ppm/C | 3.6 to 38.8 ppm/C, five above 25 (pending) | dc, 30 samples |
 | sigma of the slope of VREF(T) (printed) | | 14.9 ppm/C | dc, 30 samples |
 | trimmed input error drift, every sample (own) | at most 0.2 mV | 0.177 mV worst | dc, 30 samples |
 | 3-sigma VREF spread after calibration | within 2% | 1.34% | dc, 30 samples |

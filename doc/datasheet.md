@@ -138,7 +138,7 @@ Limits are the specification's. Rows marked "own" are the project's own budgets.
 | VREF at 27 C after calibration | every corner | 0.9908 to 1.0045 V | 0.97 to 1.03 V | extracted core, dc testbench |
 | Box TC, -40 to 125 C | tt / ss_cold / ss_hot / ff_hot / fs_hot | 8.9 / 23.1 / 23.1 / 12.3 / 5.3 ppm/C | at most 50 (12 at tt, stretch) | extracted core, dc testbench |
 | VREF(125 C) - VREF(95 C) | tt / ss / ff_hot / fs_hot | -0.191 / -0.685 / +0.490 / +0.010 mV | within 0.3 mV at tt (own) | extracted core, dc testbench |
-| Box TC, every mismatch sample | tt, 30 samples | 3.6 to 38.8 ppm/C (four above 25) | at most 25 (own, pending) | extracted core, dc testbench |
+| Box TC, every mismatch sample | tt, 30 samples | 3.6 to 38.8 ppm/C (five above 25) | at most 25 (own, pending) | extracted core, dc testbench |
 | Sigma of the linear slope of VREF(T) | tt, 30 samples | 14.9 ppm/C | printed | extracted core, dc testbench |
 | Drift of the trimmed input error, -40 to 125 C | tt, 30 samples | 0.010 to 0.177 mV peak to peak | 0.2 mV (own) | extracted core, dc testbench |
 | DC supply rejection, 1.62 to 1.98 V | worst corner | 49.2 dB (ss_cold) | at least 46 dB | extracted core, dc testbench |
