@@ -36,44 +36,77 @@ through a 6-bit current trim at every power-up.
 
 ## Results
 
-The figures below are from `signoff sim signoff/eurvane.toml dc psrr_samples trim_sweep
-decision --samples 30 -j 8` and `signoff sim signoff/eurvane.toml dc powerup --corner tt` on
-the circuit of commit cdf6290, and from the drawn leaves' own configurations in the clean-clone
-CI run of that commit (`bash .ci/run` with an empty HOME), which each ended `SIGNOFF PASS`.
-That CI run was still simulating the whole circuit when this was written, so its table is not
-copied here. The CI run of commit baef9a4, the same design with MPD at 1/6 (taken out again),
-took 22.1 minutes and 148 CPU minutes (user and system time) on 8 cores.
+The table is `spec/table.md` of the clean-clone CI run of commit cdf6290 (`bash .ci/run` with
+an empty HOME, on 8 cores). Its spec check on the whole circuit ended OPEN, 40 of 42 items
+passed, with the two failed rows on the pending list, and each drawn leaf's own configuration
+ended `SIGNOFF PASS`. The CI run of commit baef9a4, the same design with MPD at 1/6 (taken out
+again), took 22.1 minutes and 148 CPU minutes (user and system time) on 8 cores.
 
 The drawn leaves (eurvane_ptat, eurvane_ptat_amp, eurvane_nl, the resistor array eurvane_res
 and the weight mirror array eurvane_mirror) are simulated from their extracted netlists with
-wiring capacitance, and the other blocks from their schematics. Six planted faults (a CTAT
-start-up slip, a summing-copy slip that moves the model's TC, a controller slip, a short and a
-unit on the wrong string in the resistor array, and a unit's gate on the wrong group in the
-mirror array) are listed; the three leaf faults were caught in the CI run of cdf6290, and all
-six in that of baef9a4.
+wiring capacitance, and the other blocks from their schematics, so signoff labels every
+whole-circuit figure "on the schematic"; the pair row runs on the drawn eurvane_ptat alone. The
+model rows compare the Verilog-A model, fitted at each corner, with the same whole circuit. Six
+planted faults (a CTAT start-up slip, a summing-copy slip that moves the model's TC, a
+controller slip, a short and a unit on the wrong string in the resistor array, and a unit's
+gate on the wrong group in the mirror array) were each caught in the CI run of baef9a4.
 
-| Row | Limit | Figure | Run |
-|---|---|---|---|
-| box TC, tt / ss_cold / ss_hot / ff_hot / fs_hot | at most 50 ppm/C (12 at tt, stretch) | 8.9 / 23.1 / 23.1 / 12.3 / 5.3 ppm/C | dc |
-| VREF(125 C) - VREF(95 C) at tt (own) | within 0.3 mV | -0.191 mV (ss -0.685, ff_hot +0.490, fs_hot +0.010) | dc |
-| VREF at 27 C after calibration | 0.97 to 1.03 V | 0.9908 to 1.0045 V | dc |
-| DC supply rejection | at least 46 dB | 49.2 dB (ss_cold) | dc |
-| DC supply rejection, every sample at ss_cold (own) | at least 46 dB | 44.1 to 60.2 dB, five below 46 (pending) | psrr_samples |
-| box TC, every sample at tt (own) | at most 25 ppm/C | 3.6 to 38.8 ppm/C, five above 25 (pending) | dc, 30 samples |
-| sigma of the slope of VREF(T) (printed) | | 14.9 ppm/C | dc, 30 samples |
-| trimmed input error drift, every sample (own) | at most 0.2 mV | 0.177 mV worst | dc, 30 samples |
-| 3-sigma VREF spread after calibration | within 2% | 1.34% | dc, 30 samples |
-| input error after calibration (stretch) | at most 0.5 mV | 0.280 mV worst | dc, 30 samples |
-| trim range at codes 0 and 63 (own) | -16 and +15.5 mV | -16.12 and +15.77 mV (ss_cold) | trim_sweep |
-| trim step at -40 C against 27 C (own) | 0.97 to 1.03 | 0.9747 (ff_hot) | trim_sweep |
-| VREF after power-up, tt, 10 and 100 us ramps | 0.97 to 1.03 V | 0.99217 and 0.99989 V | powerup |
-| settling to 0.2%, tt | at most 150 us | 70.2 and 71.5 us | powerup |
-| supply current, tt | at most 80 uA | 26.5 uA | powerup |
+Pending (signoff/pending): tc_samples at 25 ppm/C (five of 30 samples above it, the worst at
+38.8 ppm/C), psrr_samples at 46 dB on every sample at ss_cold (five of 30 below it, the worst
+at 44.1 dB), the sigma of the slope against the 4 ppm/C that the sizing aims at (14.9 ppm/C),
+the sizing of the CTAT and nonlinear units to their sigma lines, and the latch code after a
+10 us ramp. Their attempts are in the design notes.
 
-Pending (signoff/pending): tc_samples and psrr_samples as above, the sigma of the slope
-against the 4 ppm/C that the sizing aims at, the sizing of the CTAT and nonlinear units to
-their sigma lines, and the latch code after a 10 us ramp. Their attempts are in the design
-notes.
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| VREF after power-up and calibration, typical | at least 0.97, at most 1.03 | 0.99217 | V | tt tramp=10u | 0.99217 | 0.99989 | met on the schematic |
+| VREF after power-up and calibration | at least 0.97, at most 1.03 | 1.0095 | V | fs_hot tramp=10u | 0.99217 | 1.0095 | met on the schematic |
+| VREF within 0.2% after VDD crosses 1.62 V, typical | at most 150 | 71.546 | us | tt tramp=100u | 70.228 | 71.546 | met on the schematic |
+| VREF within 0.2% after VDD crosses 1.62 V | at most 150 | 73.529 | us | fs_hot tramp=100u | 70.228 | 73.529 | met on the schematic |
+| supply current at 1.8 V and 27 C | at most 80 | 26.455 | uA | tt tramp=10u | 26.235 | 26.455 | met on the schematic |
+| box-method TC, -40 to 125 C, after calibration | at most 50 | 23.069 | ppm/C | ss_cold | 5.3097 | 23.069 | met on the schematic |
+| box-method TC at typical (stretch) | at most 12 | 8.9484 | ppm/C | tt | 8.9484 | 8.9484 | met on the schematic (stretch) |
+| VREF at 27 C after calibration | at least 0.97, at most 1.03 | 0.99084 | V | ff_hot | 0.99084 | 1.0045 | met on the schematic |
+| DC supply rejection, 1.62 to 1.98 V | at least 46 | 49.188 | dB | ss_cold | 49.188 | 59.26 | met on the schematic |
+| 3-sigma VREF spread at 27 C after calibration (sigma/mean at most 2%/3) | at most 0.0066667 | 0.0044563 |  | tt, sigma/mean of 30 samples | 0.0044563 | 0.0044563 | met on the schematic |
+| VREF spread at 27 C before calibration (sigma/mean, printed) | no limit | 0.0060911 |  | tt, sigma/mean of 30 samples | 0.0060911 | 0.0060911 | measured on the schematic (stretch) |
+| PTAT amplifier input error after calibration (stretch) | at most 0.5 | 0.27998 | mV | tt sample 27 | 0.0080292 | 0.27998 | met on the schematic (stretch) |
+| PTAT loop phase margin | at least 50 | 61.171 | deg | ss_hot | 61.171 | 67.152 | met on the schematic |
+| nonlinear loop phase margin | at least 50 | 81.043 | deg | ff_hot | 81.043 | 85.573 | met on the schematic |
+| CTAT loop phase margin | at least 50 | 64.465 | deg | ss_cold | 64.465 | 69.452 | met on the schematic |
+| output noise 0.1 to 10 Hz, estimated from .noise (printed) | no limit | 30.299 | uVrms | tt | 30.299 | 30.299 | measured on the schematic (stretch) |
+| Verilog-A VREF(T) against the transistors, -40 to 125 C | at most 2 | 0.55 | mV | ss_cold | 0.34 | 0.55 | met on the schematic |
+| controller self-checking bench around the model: failures | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Icarus reset test: unknown outputs | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack, slow and fast corners, 5% derate | at least 0 | 19.99 | ns | tt | 19.99 | 19.99 | met |
+| worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.12573 | ns | tt | 0.12573 | 0.12573 | met |
+| routing violations after detailed route | at most 0 | 0 |  | tt | 0 | 0 | met |
+| DAC reference current (iref) where the search begins, against its held value at the end of the search | at most 1 | 0.2813 | % | fs_hot tramp=100u | 0.004 | 0.2813 | met on the schematic |
+| latched code after release against the searched code, with an input shift of about 9 mV | at least 0, at most 0 | 0 | LSB | tt tramp=10u | 0 | 0 | met on the schematic |
+| VREF while PGOOD is low after a fall during the search, against VREF before the search | at least -1, at most 1 | 0.0015 | mV | tt | 0.0015 | 0.0015 | met on the schematic |
+| calibration completes again after PGOOD returns | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| latched code after the second search against the searched code | at least 0, at most 0 | 0 | LSB | tt | 0 | 0 | met on the schematic |
+| PTAT amplifier input error per trim code, codes 16 to 48, closed loop | at least 0.45, at most 0.55 | 0.54282 | mV | tt | 0.54282 | 0.54282 | met on the schematic |
+| trim step at -40 C against 27 C, codes 16 to 48, closed loop | at least 0.97, at most 1.03 | 0.9747 |  | ff_hot | 0.9747 | 0.99385 | met on the schematic |
+| trim step at 125 C against 27 C, codes 16 to 48, closed loop | at least 0.97, at most 1.03 | 1.0177 |  | fs_hot | 0.99637 | 1.0177 | met on the schematic |
+| PTAT amplifier input error at code 0 from the low-current state, worst of -40, 27 and 125 C | at most -16 | -16.118 | mV | ss_cold | -17.273 | -16.118 | met on the schematic |
+| PTAT amplifier input error at code 63 from the low-current state, worst of -40, 27 and 125 C | at least 15.5 | 15.769 | mV | ss_cold | 15.769 | 17.212 | met on the schematic |
+| drift of the input error at code 32 over -40, 27 and 125 C | at most 0.2 | 0.086436 | mV | fs_hot | 0.004335 | 0.086436 | met on the schematic |
+| PTAT amplifier input offset at code 32, closed loop, sigma over mismatch samples (3 sigma at most 3.5 mV) | at most 1.1667 | 0.62761 | mV | tt, sigma of 30 samples | 0.62761 | 0.62761 | met on the schematic |
+| box-method TC after calibration at the power-up temperature, every mismatch sample | at most 25 | 38.825 | ppm/C | tt sample 12 | 3.6369 | 38.825 | missed on the schematic |
+| VREF(125 C) - VREF(95 C) on the held code, where node B's leakage showed | at least -0.3, at most 0.3 | -0.191 | mV | tt | -0.191 | -0.191 | met on the schematic |
+| VREF(125 C) - VREF(95 C) on the held code, printed at every corner | no limit | -0.191 | mV | tt | -0.685 | 0.49 | measured on the schematic (stretch) |
+| least-squares slope of VREF(T), -40 to 125 C, sigma over mismatch samples (printed) | no limit | 14.878 | ppm/C | tt, sigma of 30 samples | 14.878 | 14.878 | measured on the schematic (stretch) |
+| PTAT amplifier input error on the searched code, peak to peak over -40 to 125 C, every mismatch sample | at most 0.2 | 0.17725 | mV | tt sample 14 | 0.009545 | 0.17725 | met on the schematic |
+| DC supply rejection, 1.62 to 1.98 V, every mismatch sample on the code that its own short search keeps at -40 C | at least 46 | 44.09 | dB | ss_cold sample 23 | 44.09 | 60.245 | missed on the schematic |
+| VGS difference of the subthreshold pair at its bias, sigma over mismatch samples | at most 0.5 | 0.35105 | mV | tt, sigma of 30 samples | 0.35105 | 0.35105 | met |
+| searched code against the centred code 37, input half an LSB from both boundaries | at least 0, at most 0 | 0 | LSB | tt | 0 | 0 | met on the schematic |
+| input error at code 37 after the centring shift, in LSB (the decision row's premise) | at least -0.1, at most 0.1 | 0.047034 | LSB | ss_cold | 0.027068 | 0.047034 | met on the schematic |
+| CTAT loop released with its drivers off and R2 empty: time until the R2 current stays within 1% of VEB/R2 | at most 5 | 4.0191 | us | ss_hot | 2.6603 | 4.0191 | met on the schematic |
+| nonlinear loop released with M8 and its follower off: R3 current after 30 us against the operating point | at least 0.99, at most 1.01 | 1 |  | tt | 1 | 1 | met on the schematic |
+| noise bench: operating-point quantities outside the loops' one state (VREF, PTAT unit, R2 drivers, nonlinear current, CTAT pair balance) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| stability bench: operating-point quantities outside the loops' one state, over its six ac runs | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| box-method TC of the model, -40 to 125 C, on the code that its own search keeps at the corner temperature | at most 50 | 16.955 | ppm/C | ss_cold | 3.258 | 16.955 | met on the schematic |
 
 ## Tools
 
