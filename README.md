@@ -39,8 +39,11 @@ through a 6-bit current trim at every power-up.
 The table is `spec/table.md` of the clean-clone CI run of commit cdf6290 (`bash .ci/run` with
 an empty HOME, on 8 cores). Its spec check on the whole circuit ended OPEN, 40 of 42 items
 passed, with the two failed rows on the pending list, and each drawn leaf's own configuration
-ended `SIGNOFF PASS`. The CI run of commit baef9a4, the same design with MPD at 1/6 (taken out
-again), took 22.1 minutes and 148 CPU minutes (user and system time) on 8 cores.
+ended `SIGNOFF PASS`; the run exited 0 after 43.4 minutes and 185 CPU minutes (user and
+system time), with another 30-sample simulation sharing the machine for its first minutes.
+The CI run of commit baef9a4, the same design with MPD at 1/6 (taken out again), took 22.1
+minutes and 148 CPU minutes on 8 cores. The 150 CPU-minute budget is therefore not shown
+for this commit.
 
 The drawn leaves (eurvane_ptat, eurvane_ptat_amp, eurvane_nl, the resistor array eurvane_res
 and the weight mirror array eurvane_mirror) are simulated from their extracted netlists with
