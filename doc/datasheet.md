@@ -146,7 +146,7 @@ Limits are the specification's. Rows marked "own" are the project's own budgets.
 | VREF spread at 27 C, sigma/mean | tt, 30 samples, before / after calibration | 0.609% / 0.446% (3 sigma 1.34% after) | 3 sigma within 2% after calibration | extracted core, dc testbench |
 | Amplifier input error after calibration | tt, 30 samples | 0.008 to 0.280 mV | 0.5 mV (stretch) | extracted core, dc testbench |
 | Amplifier input offset | tt, 30 samples | 0.604 mV sigma | 3 sigma within 3.5 mV (own) | extracted core, offset testbench |
-| Subthreshold pair, sigma of the VGS difference | tt, 30 samples | 0.303 mV | at most 0.5 mV | drawn leaf eurvane_ptat, pair testbench |
+| Subthreshold pair, sigma of the VGS difference | tt, 30 samples | 0.351 mV | at most 0.5 mV | drawn leaf eurvane_ptat, pair testbench, CI run of commit cdf6290 |
 | Phase margin, PTAT / CTAT / nonlinear loop | every corner | 57.9 / 67.3 / 82.1 degrees at least | at least 50 degrees | extracted core, stability testbench |
 | Output noise 0.1 to 10 Hz | tt | 30.3 uVrms, an estimate from .noise | printed | extracted core, noise testbench |
 | VREF(T) of the model against the transistors, -40 to 125 C | every corner, on the code of the model's own search | 0.43 to 0.71 mV | at most 2 mV | model against extracted core, model testbench |
